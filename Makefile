@@ -1,0 +1,46 @@
+# baobab-tank
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+GENERATED := build/tank_line.sp build/buffer_stubs.sp build/startup_kick.sp
+
+.PHONY: all bands test pytest signoff blocks clean
+
+all: $(GENERATED)
+
+build/tank_line.sp: $(wildcard tankline/*.py)
+	$(PYTHON) -m tankline tank $@
+
+build/buffer_stubs.sp: $(wildcard tankline/*.py)
+	$(PYTHON) -m tankline stubs $@
+
+# tank noise for the start-up bench, sized from .noise (doc/startup.md)
+build/startup_kick.sp: benches/kick.py
+	$(PYTHON) benches/kick.py --rms-ua 1 --seed 1 --step-ps 1 --stop-ns 0.5 $@
+
+# the band table at the typical corner
+bands: all
+	$(SIGNOFF) sim signoff/baobab_tank.toml tuning --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+# block runs, recorded in doc/blocks/, outside CI
+blocks: all
+	$(PYTHON) blocks/bank_run.py
+	$(PYTHON) blocks/varactor_run.py
+	$(PYTHON) blocks/tank_run.py
+
+clean:
+	rm -rf build

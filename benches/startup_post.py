@@ -1,0 +1,47 @@
+"""Start-up settle time of the VCO after the supply ramp."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import vcomeas
+
+
+def parse_args(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--ramp-end-ns", type=float, default=0.2,
+                        help="end of the supply ramp (default 0.2)")
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+    if args.ramp_end_ns < 0:
+        parser.error("--ramp-end-ns must not be negative")
+    return pathlib.Path(folder), args.ramp_end_ns * 1e-9
+
+
+def main(argv=None):
+    folder, ramp_end = parse_args(argv)
+
+    try:
+        data = vcomeas.read_wrdata(folder / "startup.dat", columns=2)
+        settle, settled = vcomeas.settle_time(data[:, 0], data[:, 1], ramp_end)
+    except vcomeas.MeasureError as error:
+        print(f"startup_post: {error}", file=sys.stderr)
+        return 1
+
+    # A dead oscillator must read as not measured, never as settled
+    if settle is None:
+        print(f"oscillator has not started: settled amplitude {settled * 1e3:.1f} mV differential "
+              f"is under {vcomeas.DEAD_AMPLITUDE_V * 1e3:.0f} mV, no settle time")
+        return 0
+
+    print(f"settled amplitude {settled * 1e3:.1f} mV differential, mean of 2.5 to 3.0 ns")
+    print(f"settle_ns = {settle * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+* baobab-tank power and oxide stress: tail code 3, bands 0 and 7, vtune 0.2 and 1.0 V
+
+.include circuits/vco_top.sp
+
+.param pband=0 pvt=200
+
+* supplies
+vcc vcc 0 {vdd}
+vccbuf vccbuf 0 {vdd}
+vctl vctl 0 {vctl}
+
+* codes and tune, each through 1 kohm
+vband2 band2_drive 0 {pband*vctl}
+rband2 band2_drive band2 1k
+vband1 band1_drive 0 {pband*vctl}
+rband1 band1_drive band1 1k
+vband0 band0_drive 0 {pband*vctl}
+rband0 band0_drive band0 1k
+vtail1 tail1_drive 0 {vctl}
+rtail1 tail1_drive tail1 1k
+vtail0 tail0_drive 0 {vctl}
+rtail0 tail0_drive tail0 1k
+vtune vtune_drive 0 {pvt/1000}
+rtune vtune_drive vtune 1k
+
+* reference current
+iref 0 iref 200u
+rref iref 0 100k
+
+xvco vcc vccbuf vctl 0 vtune band2 band1 band0 tail1 tail0 iref outp outn vco_top
+
+* loads
+rloadp outp 0 50
+rloadn outn 0 50
+
+* start-up kick, as in the tuning bench
+ikick xvco.tp xvco.tn PULSE(0 10m 1p 0.5p 0.5p 1.5p 1)
+
+.options reltol=1e-4 method=gear
+
+.control
+save v(vcc) v(vccbuf) v(vctl) v(iref) i(vcc) i(vccbuf) i(vctl)
+foreach band 0 1
+ foreach mv 200 1000
+  alterparam pband = $band
+  alterparam pvt = $mv
+  reset
+  tran 0.2p 0.6n 0 0.2p
+  let pcore = -v(vcc)*i(vcc) - v(vctl)*i(vctl) + v(iref)*200e-6
+  let pbuf = -v(vccbuf)*i(vccbuf)
+  meas tran core avg pcore from=0.3n to=0.6n
+  meas tran buf avg pbuf from=0.3n to=0.6n
+  let core_mw = 1000*core
+  let total_mw = 1000*(core + buf)
+  echo "core_mw = $&core_mw"
+  echo "total_mw = $&total_mw"
+  destroy all
+ end
+end
+.endc
+
+.end

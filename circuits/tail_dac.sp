@@ -1,0 +1,45 @@
+* tail_dac: 2-bit npn13G2 tail-current mirror DAC from the reference current
+
+.subckt tail_dac out iref tail1 tail0 vctl gnd
+
+* reference diode
+* Nx=1 at 200 uA keeps the iref node to 15 unit emitters in all (start-up)
+xqref iref iref eref gnd npn13G2 Nx=1
+* 600 ohm sets 120 mV of degeneration at 200 uA
+xrref eref gnd gnd rppd w=2u l=4.36u
+
+* legs run 300 uA an emitter, so each leg resistor takes 120 mV less
+* Vt ln(1.5) to make up for the higher current density than the reference
+
+* base leg, always on: 8 emitters, 2.4 mA
+xqb1 out iref eb1 gnd npn13G2 Nx=4
+xrb1 eb1 gnd gnd rppd w=4u l=1.06u
+xqb2 out iref eb2 gnd npn13G2 Nx=4
+xrb2 eb2 gnd gnd rppd w=4u l=1.06u
+
+* bit 0 leg: 2 emitters, 0.6 mA
+xq0 out base0 e0 gnd npn13G2 Nx=2
+xr0 e0 gnd gnd rppd w=2u l=1.06u
+
+* bit 1 leg: 4 emitters, 1.2 mA
+xq1 out base1 e1 gnd npn13G2 Nx=4
+xr1 e1 gnd gnd rppd w=4u l=1.06u
+
+* base-line switches
+* the base line sits near 1 V, too high for an nmos pass device on vctl,
+* so a pmos passes it and an nmos clamps the idle leg's base to ground
+xinv0n tail0b tail0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv0p tail0b tail0 vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpass0 base0 tail0b iref vctl sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xclamp0 base0 tail0b gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+xinv1n tail1b tail1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv1p tail1b tail1 vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpass1 base1 tail1b iref vctl sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xclamp1 base1 tail1b gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* wire load, removed once the DAC is drawn
+cwire_out out gnd 4f
+cwire_iref iref gnd 3f
+
+.ends tail_dac

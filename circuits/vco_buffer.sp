@@ -1,0 +1,38 @@
+* vco_buffer: differential emitter follower into 50 ohm a side
+
+.subckt vco_buffer tp tn outp outn vccbuf gnd
+
+* followers
+* Nx=4 carries 7 mA at 1.75 mA an emitter, under the knee current, with
+* about 11 fF of input capacitance once bootstrapped
+xqfp vccbuf tp ep gnd npn13G2 Nx=4
+xqfn vccbuf tn en gnd npn13G2 Nx=4
+
+* own sink bias
+* the sinks mirror their own diode on vccbuf, not iref, so that the tail
+* reference charges no more than its own DAC at start-up
+xrbias vccbuf bias gnd rppd w=2u l=3.42u
+xqbias bias bias gnd gnd npn13G2 Nx=1
+xcbias bias gnd cap_cmim w=8u l=8u
+
+* sinks, 4 emitters each for 7 mA from the 1.75 mA diode
+xqsp ep bias gnd gnd npn13G2 Nx=4
+xqsn en bias gnd gnd npn13G2 Nx=4
+
+* DC blocks, 200 fF is 10 ohm at 77 GHz against the 50 ohm load
+xcblkp ep mp cap_cmim w=11.5u l=11.5u
+xcblkn en mn cap_cmim w=11.5u l=11.5u
+
+* matching
+* a series line and a shorted shunt stub take up the follower's output
+* capacitance; both come from the line module
+xlinep mp outp gnd buffer_series_line
+xlinen mn outn gnd buffer_series_line
+xstubp outp gnd buffer_shunt_stub
+xstubn outn gnd buffer_shunt_stub
+
+* wire load, kept while the buffer stays schematic
+cwire_ep ep gnd 3f
+cwire_en en gnd 3f
+
+.ends vco_buffer
