@@ -12,13 +12,16 @@ GENERATED := build/tank_line.sp build/buffer_stubs.sp build/startup_kick.sp
 all: $(GENERATED)
 
 build/tank_line.sp: $(wildcard tankline/*.py)
+	@mkdir -p build
 	$(PYTHON) -m tankline tank $@
 
 build/buffer_stubs.sp: $(wildcard tankline/*.py)
+	@mkdir -p build
 	$(PYTHON) -m tankline stubs $@
 
 # tank noise for the start-up bench, sized from .noise (doc/startup.md)
 build/startup_kick.sp: benches/kick.py
+	@mkdir -p build
 	$(PYTHON) benches/kick.py --rms-ua 1 --seed 1 --step-ps 1 --stop-ns 0.5 $@
 
 # the band table at the typical corner

@@ -8,10 +8,10 @@ from .spice import generated_banner, subcircuit, write_text
 
 
 def tank_text(arguments, command):
-    tank = TankLine(sections=arguments.sections)
+    length = None
     if arguments.length_um is not None:
-        tank = TankLine(sections=arguments.sections,
-                        length=check_positive("length", arguments.length_um, " um") * 1e-6)
+        length = check_positive("length", arguments.length_um, " um") * 1e-6
+    tank = TankLine(sections=arguments.sections, length=length)
     fit = check_positive("fit frequency", arguments.fit_ghz, " GHz") * 1e9
 
     length = tank.solved_length()
@@ -47,7 +47,7 @@ def stubs_text(arguments, command):
     return "\n".join(lines)
 
 
-def table_text(arguments, command):
+def table_text(arguments):
     tank = TankLine()
     frequencies = [check_positive("frequency", value, " GHz") * 1e9 for value in arguments.ghz]
     lines = [
@@ -84,7 +84,7 @@ def main(argv=None):
     command = shlex.join(["python3", "-m", "tankline", *argv])
     try:
         if arguments.command == "table":
-            print(table_text(arguments, command), end="")
+            print(table_text(arguments), end="")
             return 0
         build = tank_text if arguments.command == "tank" else stubs_text
         text = build(arguments, command)
