@@ -19,10 +19,11 @@ build/buffer_stubs.sp: $(wildcard tankline/*.py)
 	@mkdir -p build
 	$(PYTHON) -m tankline stubs $@
 
-# tank noise for the start-up bench, sized from .noise (doc/startup.md)
-build/startup_kick.sp: benches/kick.py
+# tank noise for the start-up bench; 6.3 uA rms is the size that python3 blocks/kick_size.py
+# finds from .noise (0.27 mV rms across the tank)
+build/startup_kick.sp: benches/kick.py Makefile
 	@mkdir -p build
-	$(PYTHON) benches/kick.py --rms-ua 1 --seed 1 --step-ps 1 --stop-ns 0.5 $@
+	$(PYTHON) benches/kick.py --rms-ua 6.3 --seed 1 --step-ps 1 --stop-ns 0.5 $@
 
 # the band table at the typical corner
 bands: all
@@ -44,6 +45,7 @@ blocks: all
 	$(PYTHON) blocks/bank_run.py
 	$(PYTHON) blocks/varactor_run.py
 	$(PYTHON) blocks/tank_run.py
+	$(PYTHON) blocks/kick_size.py
 
 clean:
 	rm -rf build

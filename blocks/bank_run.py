@@ -1,0 +1,434 @@
+#!/usr/bin/env python3
+"""Block run of band_bank: C and Q at 77 GHz per bit and per code, switch ripple and plate settling."""
+
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from tools import kitsim  # noqa: E402
+
+FREQ = 77e9
+OMEGA = 2 * math.pi * FREQ
+BUILD = ROOT / "build" / "blocks"
+COMMAND = "python3 blocks/bank_run.py"
+
+# budgets per side, typical
+UNIT_ON_FF = 6.2
+UNIT_OFF_FF = 3.1
+BUDGET_TOLERANCE = 0.05
+Q_MIN = 8.0
+RIPPLE_MAX_MV = 40.0
+PLATE_FLOOR_V = -0.3
+SETTLE_MAX_PS = 300.0
+
+# transient drive
+SWING_V = 0.29
+RAMP_S = 200e-12
+SETTLE_TOLERANCE_V = 0.02
+
+BITS = {0: 1, 1: 2, 2: 4}
+CELLS = {0: ["xcell0"], 1: ["xcell1a", "xcell1b"], 2: ["xcell2a", "xcell2b", "xcell2c", "xcell2d"]}
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# measurement helpers
+
+def results(log, key, fields):
+    """Every 'RESULT key ...' line of a log, as tuples of floats of the given length."""
+    rows = []
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) < 2 or parts[0] != "RESULT" or parts[1] != key:
+            continue
+        if len(parts) != fields + 2:
+            raise MeasureError(f"garbled RESULT line for {key}: {line!r}")
+        try:
+            values = tuple(float(text) for text in parts[2:])
+        except ValueError:
+            raise MeasureError(f"garbled RESULT line for {key}: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"non-finite value in RESULT line for {key}: {line!r}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"no RESULT line for {key} in the ngspice log")
+    return rows
+
+
+def side_figures(y_real, y_imag, omega=OMEGA):
+    """Capacitance (F) and Q of one side from its admittance to the virtual ground."""
+    if y_real <= 0:
+        raise MeasureError(f"admittance has no loss (Re Y = {y_real:g} S), so the deck is broken")
+    if y_imag <= 0:
+        raise MeasureError(f"admittance is not capacitive (Im Y = {y_imag:g} S)")
+    return y_imag / omega, y_imag / y_real
+
+
+def read_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of arrays."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no ngspice data file {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        parts = line.split()
+        if len(parts) != len(names):
+            raise MeasureError(f"{path}:{number}: expected {len(names)} columns, got {len(parts)}")
+        try:
+            rows.append([float(text) for text in parts])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line {line!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds non-finite values")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def ripple(time, wave, start):
+    """Largest deviation of a wave from its own mean after start."""
+    window = wave[time >= start]
+    if len(window) < 10:
+        raise MeasureError("too few samples in the ripple window")
+    return float(np.max(np.abs(window - window.mean())))
+
+
+def settle_time(time, wave, tolerance, reference):
+    """Time after reference at which the wave last leaves tolerance of its final value."""
+    tail = wave[time >= time[-1] - 0.1 * (time[-1] - time[0])]
+    if len(tail) < 5:
+        raise MeasureError("too few samples at the end of the settling run")
+    final = tail.mean()
+    if np.max(np.abs(tail - final)) > tolerance:
+        raise MeasureError("the node has not settled by the end of the run")
+    outside = np.nonzero(np.abs(wave - final) > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    return max(0.0, float(time[outside[-1]]) - reference)
+
+
+def corner_levels(corner_name):
+    corner = kitsim.corners()[corner_name]
+    return float(corner["vdd"]), float(corner["params"]["vctl"])
+
+
+def ac_deck(corner_name, title, body, cases):
+    """AC deck at 77 GHz with tp and tn driven differentially at the corner's vdd.
+
+    cases is a list of (label, control lines) run one after the other. Each
+    prints 'RESULT side label Re Im' for both sides, per volt of side drive.
+    """
+    vdd, _ = corner_levels(corner_name)
+    lines = [
+        title,
+        kitsim.header(corner_name),
+        f"vtp tp 0 dc {vdd} ac 0.5",
+        f"vtn tn 0 dc {vdd} ac 0.5 180",
+        body,
+        ".control",
+    ]
+    for label, setup in cases:
+        lines += setup
+        lines += [
+            f"ac lin 1 {FREQ:g} {FREQ:g}",
+            "let yp = -i(vtp)/0.5",
+            "let yn = i(vtn)/0.5",
+            "let ypr = real(yp)",
+            "let ypi = imag(yp)",
+            "let ynr = real(yn)",
+            "let yni = imag(yn)",
+            f'echo "RESULT tp {label} $&ypr $&ypi"',
+            f'echo "RESULT tn {label} $&ynr $&yni"',
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def side_table(log, labels):
+    """C (fF) and Q per label from an ac_deck log, checking the two sides agree."""
+    positive = {int(row[0]): row[1:] for row in results(log, "tp", 3)}
+    negative = {int(row[0]): row[1:] for row in results(log, "tn", 3)}
+    table = {}
+    for label in labels:
+        if label not in positive or label not in negative:
+            raise MeasureError(f"no admittance for case {label}")
+        c_p, q_p = side_figures(*positive[label])
+        c_n, q_n = side_figures(*negative[label])
+        if abs(c_p - c_n) > 0.02 * max(c_p, c_n):
+            raise MeasureError(f"case {label}: tp and tn differ ({c_p*1e15:.3f} and {c_n*1e15:.3f} fF)")
+        table[label] = (0.5 * (c_p + c_n) * 1e15, min(q_p, q_n))
+    return table
+
+
+def verdict(ok):
+    return "meets" if ok else "**miss**"
+
+
+# bank decks
+
+def include_line():
+    return f".include {ROOT / 'circuits' / 'band_bank.sp'}"
+
+
+def bit_deck(corner_name, bit):
+    """One bit alone (its driver and cells), switched off then on."""
+    _, vctl = corner_levels(corner_name)
+    cells = [f"{name} tp tn gate bias 0 band_cell" for name in CELLS[bit]]
+    body = "\n".join([
+        include_line(),
+        f"vctl vctl 0 {vctl}",
+        "vband band 0 0",
+        "xdriver band gate bias vctl 0 band_driver",
+        *cells,
+    ])
+    cases = [(0, ["alter vband dc = 0"]), (1, [f"alter vband dc = {vctl}"])]
+    return ac_deck(corner_name, f"band_bank bit {bit}, {corner_name}", body, cases)
+
+
+def code_deck(corner_name):
+    _, vctl = corner_levels(corner_name)
+    body = "\n".join([
+        include_line(),
+        f"vctl vctl 0 {vctl}",
+        "vband2 band2 0 0",
+        "vband1 band1 0 0",
+        "vband0 band0 0 0",
+        "xbank tp tn band2 band1 band0 vctl 0 band_bank",
+    ])
+    cases = []
+    for code in range(8):
+        setup = [f"alter vband{bit} dc = {vctl if code >> bit & 1 else 0}" for bit in (2, 1, 0)]
+        cases.append((code, setup))
+    return ac_deck(corner_name, f"band_bank codes, {corner_name}", body, cases)
+
+
+def plate_nodes(prefix="xbank."):
+    nodes = []
+    for bit in (0, 1, 2):
+        for cell in CELLS[bit]:
+            nodes += [f"{prefix}{cell}.platep", f"{prefix}{cell}.platen"]
+    return nodes
+
+
+def swing_deck(corner_name, code, data_name):
+    """Transient with the tank swinging SWING_V a side at 77 GHz."""
+    vdd, vctl = corner_levels(corner_name)
+    nodes = plate_nodes() + ["xbank.gate2"]
+    bands = [f"vband{bit} band{bit} 0 {vctl if code >> bit & 1 else 0}" for bit in (2, 1, 0)]
+    period = 1 / FREQ
+    return "\n".join([
+        f"band_bank swing, code {code}, {corner_name}",
+        kitsim.header(corner_name),
+        include_line(),
+        f"vtp tp 0 sin({vdd} {SWING_V} {FREQ:g})",
+        f"vtn tn 0 sin({vdd} {-SWING_V} {FREQ:g})",
+        f"vctl vctl 0 {vctl}",
+        *bands,
+        "xbank tp tn band2 band1 band0 vctl 0 band_bank",
+        ".options method=gear reltol=1e-4",
+        ".save " + " ".join(f"v({node})" for node in nodes),
+        f".tran 0.05p {20 * period:.4g}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data_name} " + " ".join(f"v({node})" for node in nodes),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def settle_deck(corner_name, code, data_name):
+    """Supplies and band pins ramp together in RAMP_S, band pins through 1 kohm."""
+    vdd, vctl = corner_levels(corner_name)
+    nodes = [f"xbank.{cell}.platep" for cell in ("xcell0", "xcell1a", "xcell2a")]
+    ramp = f"{RAMP_S:g}"
+    bands = []
+    for bit in (2, 1, 0):
+        level = vctl if code >> bit & 1 else 0
+        bands += [f"vpin{bit} pin{bit} 0 pwl(0 0 {ramp} {level})", f"rpin{bit} pin{bit} band{bit} 1k"]
+    return "\n".join([
+        f"band_bank settling, code {code}, {corner_name}",
+        kitsim.header(corner_name),
+        include_line(),
+        f"vtp tp 0 pwl(0 0 {ramp} {vdd})",
+        f"vtn tn 0 pwl(0 0 {ramp} {vdd})",
+        f"vctl vctl 0 pwl(0 0 {ramp} {vctl})",
+        *bands,
+        "xbank tp tn band2 band1 band0 vctl 0 band_bank",
+        ".options method=gear reltol=1e-4",
+        ".save " + " ".join(f"v({node})" for node in nodes),
+        ".tran 0.5p 2n",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data_name} " + " ".join(f"v({node})" for node in nodes),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# runs
+
+def run_bits(corner_name):
+    table = {}
+    for bit in BITS:
+        folder = BUILD / "bank" / f"{corner_name}_bit{bit}"
+        log = kitsim.run(bit_deck(corner_name, bit), folder)
+        table[bit] = side_table(log, [0, 1])
+    return table
+
+
+def run_codes(corner_name):
+    log = kitsim.run(code_deck(corner_name), BUILD / "bank" / f"{corner_name}_codes")
+    return side_table(log, list(range(8)))
+
+
+def run_swing(corner_name):
+    """Ripple of the bit 2 plates with the bank on, and the lowest plate at codes 7 and 0."""
+    figures = {}
+    start = 10 / FREQ
+    for code in (7, 0):
+        folder = BUILD / "bank" / f"{corner_name}_swing{code}"
+        kitsim.run(swing_deck(corner_name, code, "swing.txt"), folder)
+        data = read_table(folder / "swing.txt")
+        time = data.get("time")
+        if time is None:
+            raise MeasureError(f"{folder}/swing.txt has no time column")
+        plates = []
+        for node in plate_nodes():
+            key = f"v({node})"
+            if key not in data:
+                raise MeasureError(f"{folder}/swing.txt has no column {key}")
+            plates.append(data[key])
+        figures[f"lowest_plate_{code}"] = float(min(wave[time >= start].min() for wave in plates))
+        if code == 7:
+            bit2 = [data[f"v(xbank.{cell}.{side})"] for cell in CELLS[2] for side in ("platep", "platen")]
+            figures["ripple_mv"] = 1e3 * max(ripple(time, wave, start) for wave in bit2)
+            gate = data["v(xbank.gate2)"]
+            figures["gate_drain_v"] = float(max(np.max((gate - wave)[time >= start]) for wave in bit2))
+    return figures
+
+
+def run_settle(corner_name, code=5):
+    folder = BUILD / "bank" / f"{corner_name}_settle"
+    kitsim.run(settle_deck(corner_name, code, "settle.txt"), folder)
+    data = read_table(folder / "settle.txt")
+    time = data["time"]
+    worst = 0.0
+    for cell in ("xcell0", "xcell1a", "xcell2a"):
+        key = f"v(xbank.{cell}.platep)"
+        if key not in data:
+            raise MeasureError(f"{folder}/settle.txt has no column {key}")
+        worst = max(worst, settle_time(time, data[key], SETTLE_TOLERANCE_V, RAMP_S))
+    return worst * 1e12
+
+
+# report
+
+def report(bits, codes, swing, settle):
+    lines = [
+        "# band_bank block run",
+        "",
+        f"The figures below come from the schematic (circuits/band_bank.sp with its estimated wire loads) and are written by `{COMMAND}`.",
+        "Each side is driven at 77 GHz against the other, with tp and tn at the corner's vdd, and C = Im(Y)/omega and Q = Im(Y)/Re(Y) are taken from the admittance of one side to the differential virtual ground.",
+        "",
+        "## Bits",
+        "",
+        "Each bit is simulated alone with its own driver. The budget per side is 6.2 fF a unit on and 3.1 fF a unit off at tt, and C is judged against it within 5 %. Q must be at least 8 at ss_hot.",
+        "",
+        "| Bit | Units | Corner | C on (fF) | C off (fF) | Step (fF) | Q on | Q off | Budget on / off (fF) | C on | C off | Q on |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner_name in ("tt", "ss_hot"):
+        for bit, units in BITS.items():
+            c_off, q_off = bits[corner_name][bit][0]
+            c_on, q_on = bits[corner_name][bit][1]
+            budget_on, budget_off = UNIT_ON_FF * units, UNIT_OFF_FF * units
+            if corner_name == "tt":
+                on_ok = verdict(abs(c_on - budget_on) <= BUDGET_TOLERANCE * budget_on)
+                off_ok = verdict(c_off <= (1 + BUDGET_TOLERANCE) * budget_off)
+                q_ok = ""
+            else:
+                on_ok = off_ok = ""
+                q_ok = verdict(q_on >= Q_MIN)
+            lines.append(
+                f"| {bit} | {units} | {corner_name} | {c_on:.2f} | {c_off:.2f} | {c_on - c_off:.2f} | "
+                f"{q_on:.1f} | {q_off:.1f} | {budget_on:.1f} / {budget_off:.1f} | {on_ok} | {off_ok} | {q_ok} |"
+            )
+    lines += [
+        "",
+        "## Codes",
+        "",
+        "The whole bank per band code, C per side and its Q. The model and the tank budget take these figures.",
+        "",
+        "| Code | C tt (fF) | Q tt | C ss_hot (fF) | Q ss_hot |",
+        "|---|---|---|---|---|",
+    ]
+    for code in range(8):
+        c_tt, q_tt = codes["tt"][code]
+        c_ss, q_ss = codes["ss_hot"][code]
+        lines.append(f"| {code} | {c_tt:.2f} | {q_tt:.1f} | {c_ss:.2f} | {q_ss:.1f} |")
+    lines += [
+        "",
+        "## Switch voltages",
+        "",
+        f"The tank swings {SWING_V} V peak a side at 77 GHz for 20 cycles, and the last 10 are measured. Ripple is the largest deviation of a bit 2 plate (the drain of the largest switch) from its mean with every bit set.",
+        "",
+        "| Figure | Corner | Value | Limit | |",
+        "|---|---|---|---|---|",
+        f"| on-state drain ripple, bit 2 | ff_cold | {swing['ripple_mv']:.1f} mV | under {RIPPLE_MAX_MV:.0f} mV | {verdict(swing['ripple_mv'] < RIPPLE_MAX_MV)} |",
+        f"| gate to drain, bit 2 on | ff_cold | {swing['gate_drain_v']:.3f} V | 1.32 V | {verdict(swing['gate_drain_v'] <= 1.32)} |",
+        f"| lowest plate, code 7 | ff_cold | {swing['lowest_plate_7']:.3f} V | above {PLATE_FLOOR_V} V | {verdict(swing['lowest_plate_7'] > PLATE_FLOOR_V)} |",
+        f"| lowest plate, code 0 | ff_cold | {swing['lowest_plate_0']:.3f} V | above {PLATE_FLOOR_V} V | {verdict(swing['lowest_plate_0'] > PLATE_FLOOR_V)} |",
+        "",
+        "## Plate settling",
+        "",
+        f"vcc (at tp and tn), vctl and the band pins (through 1 kohm) ramp together in {RAMP_S*1e12:.0f} ps at code 5, so both plate states are present. The time is counted from the end of the ramp until the last plate stays within {SETTLE_TOLERANCE_V*1e3:.0f} mV of its final value.",
+        "",
+        "| Corner | Settling (ps) | Target (ps) | |",
+        "|---|---|---|---|",
+    ]
+    for corner_name, value in settle.items():
+        lines.append(f"| {corner_name} | {value:.0f} | {SETTLE_MAX_PS:.0f} | {verdict(value <= SETTLE_MAX_PS)} |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def main():
+    bits = {corner_name: run_bits(corner_name) for corner_name in ("tt", "ss_hot")}
+    codes = {corner_name: run_codes(corner_name) for corner_name in ("tt", "ss_hot")}
+    swing = run_swing("ff_cold")
+    settle = {corner_name: run_settle(corner_name) for corner_name in ("tt", "ss_cold")}
+    text = report(bits, codes, swing, settle)
+    target = ROOT / "doc" / "blocks" / "bank.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(text)
+    misses = text.count("**miss**")
+    print(f"wrote {target.relative_to(ROOT)}, {misses} misses")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, kitsim.SimError) as error:
+        print(f"bank_run: {error}", file=sys.stderr)
+        sys.exit(1)

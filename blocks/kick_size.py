@@ -1,0 +1,80 @@
+"""Size the start-up kick from .noise: the seeded PWL current that gives the tank its thermal noise."""
+
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import kitsim  # noqa: E402
+
+# tank near mid band: line, 110 fF a side, 300 ohm differential loss (Q about 9 at 77 GHz)
+SIDE_CAPACITANCE = "110f"
+PARALLEL_LOSS = "300"
+STEP_S = 1e-12
+
+
+def total_noise_volts(log):
+    match = re.search(r"onoise_total\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise kitsim.SimError("no onoise_total in the .noise log")
+    return float(match.group(1))
+
+
+def read_table(path):
+    rows = [line.split() for line in pathlib.Path(path).read_text().splitlines()[1:] if line.strip()]
+    data = np.array(rows, dtype=float)
+    if data.ndim != 2 or len(data) < 10:
+        raise kitsim.SimError(f"{path}: too few AC points")
+    return data
+
+
+def main():
+    folder = ROOT / "build" / "blocks" / "kick"
+    tank = f"""* tank noise
+.include {ROOT}/build/tank_line.sp
+xline tp tn 0 tank_line
+ctp tp 0 {SIDE_CAPACITANCE}
+ctn tn 0 {SIDE_CAPACITANCE}
+rloss tp tn {PARALLEL_LOSS}
+"""
+    noise = tank + """iin 0 tp dc 0 ac 1
+.control
+noise v(tp,tn) iin dec 200 1g 1t
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+    log = kitsim.run(noise, folder, name="noise")
+    volts = total_noise_volts(log)
+
+    transfer = tank + """iin tn tp dc 0 ac 1
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 20000 1g 400g
+let z2 = mag(v(tp)-v(tn))^2
+wrdata transfer.dat z2
+.endc
+.end
+"""
+    kitsim.run(transfer, folder, name="transfer")
+    data = read_table(folder / "transfer.dat")
+    frequency = data[:, 0]
+    # wrdata writes real and imaginary columns for an AC plot
+    z2 = data[:, 1]
+    integral = float(np.sum(0.5 * (z2[1:] + z2[:-1]) * np.diff(frequency)))
+
+    # one-sided density of linearly interpolated white samples is 2 sigma^2 dt
+    density = volts ** 2 / integral
+    sigma = np.sqrt(density / (2 * STEP_S))
+    print(f"tank noise {volts * 1e3:.3f} mV rms from .noise, 1 to 1000 GHz")
+    print(f"current density {density:.3e} A^2/Hz, kick rms {sigma * 1e6:.2f} uA at {STEP_S * 1e12:.0f} ps steps")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,69 @@
+* band_bank: 3-bit switched cap_cmim bank of the baobab-tank VCO
+
+* One unit: a cap_cmim on each side and an sg13_lv_nmos between the bottom
+* plates. The switch width is set by Q at ss_hot: with Ron/2 in series with
+* the unit cap on each side, 12 um keeps Q near 9, so a plate wire load and
+* layout can still leave it above 8. Three fingers of 4 um keep both plates
+* on equal junctions, and minimum length keeps Ron times the plate
+* capacitance lowest.
+.subckt band_cell tp tn gate bias gnd
+xtopp tp platep cap_cmim w=1.96u l=1.96u
+xtopn tn platen cap_cmim w=1.96u l=1.96u
+xswitch platep gate platen gnd sg13_lv_nmos w=12u l=0.13u ng=3
++ as=2.88p ad=2.88p ps=17.44u pd=17.44u
+
+* plate bias
+* Each plate sits on a divider from the driver output to ground: vctl/2 when
+* the switch is off, 0 V when it is on. At vctl/2 the off gate sees at most
+* about 0.8 V and the plate stays well above ground at full swing. The
+* divider sets the plate settling after the supply ramp, so it is kept low
+* (about 100 ps at tt) and costs about 40 uA a plate while the bit is off.
+xbiasp bias platep gnd rhigh w=0.5u l=4.6u
+xpullp platep gnd gnd rhigh w=0.5u l=4.6u
+xbiasn bias platen gnd rhigh w=0.5u l=4.6u
+xpulln platen gnd gnd rhigh w=0.5u l=4.6u
+xclampp platep gate gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclampn platen gate gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+cwirep platep gnd 0.3f $ wire load
+cwiren platen gnd 0.3f $ wire load
+cwiretp tp gnd 0.2f $ wire load
+cwiretn tn gnd 0.2f $ wire load
+.ends band_cell
+
+* Bit driver on vctl: the first inverter gives the plate bias (high when the
+* bit is clear), the second the switch gate. The first pmos carries the plate
+* dividers of up to four units (about 0.35 mA at ff_cold), so it is sized for
+* bit 2 and used unchanged on the smaller bits.
+.subckt band_driver band gate bias vctl gnd
+xpbias bias band vctl vctl sg13_lv_pmos w=8u l=0.13u ng=4
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xnbias bias band gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpgate gate bias vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xngate gate bias gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+cwiregate gate gnd 1f $ wire load
+.ends band_driver
+
+.subckt band_bank tp tn band2 band1 band0 vctl gnd
+* bit 0
+xdriver0 band0 gate0 bias0 vctl gnd band_driver
+xcell0 tp tn gate0 bias0 gnd band_cell
+
+* bit 1
+xdriver1 band1 gate1 bias1 vctl gnd band_driver
+xcell1a tp tn gate1 bias1 gnd band_cell
+xcell1b tp tn gate1 bias1 gnd band_cell
+
+* bit 2
+xdriver2 band2 gate2 bias2 vctl gnd band_driver
+xcell2a tp tn gate2 bias2 gnd band_cell
+xcell2b tp tn gate2 bias2 gnd band_cell
+xcell2c tp tn gate2 bias2 gnd band_cell
+xcell2d tp tn gate2 bias2 gnd band_cell
+.ends band_bank
