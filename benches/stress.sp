@@ -39,7 +39,9 @@ ikick xvco.tp xvco.tn PULSE(0 10m 1p 0.5p 0.5p 1.5p 1)
 .options reltol=1e-4 method=gear
 
 .control
-save v(vcc) v(vccbuf) v(vctl) v(iref) i(vcc) i(vccbuf) i(vctl)
+save v(vcc) v(vccbuf) v(vctl) v(iref) v(vtune) i(vcc) i(vccbuf) i(vctl)
+* gate nodes that see the tank swing
+save v(xvco.xbank.gate0) v(xvco.xbank.gate1) v(xvco.xbank.gate2) v(xvco.xbank.xcell0.platen) v(xvco.xbank.xcell0.platep) v(xvco.xbank.xcell1a.platen) v(xvco.xbank.xcell1a.platep) v(xvco.xbank.xcell1b.platen) v(xvco.xbank.xcell1b.platep) v(xvco.xbank.xcell2a.platen) v(xvco.xbank.xcell2a.platep) v(xvco.xbank.xcell2b.platen) v(xvco.xbank.xcell2b.platep) v(xvco.xbank.xcell2c.platen) v(xvco.xbank.xcell2c.platep) v(xvco.xbank.xcell2d.platen) v(xvco.xbank.xcell2d.platep) v(xvco.xvaractor.gaten) v(xvco.xvaractor.gatep)
 foreach band 0 1
  foreach mv 200 1000
   alterparam pband = $band
@@ -54,6 +56,89 @@ foreach band 0 1
   let total_mw = 1000*(core + buf)
   echo "core_mw = $&core_mw"
   echo "total_mw = $&total_mw"
+  * oxide: the static rail, then every gate that sees the tank swing
+  meas tran oxide max v(vctl) from=0.3n to=0.6n
+  let across = abs(v(xvco.xvaractor.gatep) - v(vtune))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xvaractor.gaten) - v(vtune))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate0) - v(xvco.xbank.xcell0.platep))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate0) - v(xvco.xbank.xcell0.platen))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate1) - v(xvco.xbank.xcell1a.platep))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate1) - v(xvco.xbank.xcell1a.platen))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate1) - v(xvco.xbank.xcell1b.platep))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate1) - v(xvco.xbank.xcell1b.platen))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2a.platep))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2a.platen))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2b.platep))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2b.platen))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2c.platep))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2c.platen))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2d.platep))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2d.platen))
+  meas tran swing max across from=0.3n to=0.6n
+  if swing > oxide
+    let oxide = swing
+  end
+  echo "oxide_v = $&oxide"
   destroy all
  end
 end

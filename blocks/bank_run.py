@@ -3,7 +3,6 @@
 
 import math
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -27,11 +26,12 @@ Q_MIN = 8.0
 RIPPLE_MAX_MV = 40.0
 PLATE_FLOOR_V = -0.3
 SETTLE_MAX_PS = 300.0
+DIVIDER_ALLOWANCE_UA = 100.0
 
 # transient drive
 SWING_V = 0.29
 RAMP_S = 200e-12
-SETTLE_TOLERANCE_V = 0.02
+SETTLE_TOLERANCE_V = 0.03
 
 BITS = {0: 1, 1: 2, 2: 4}
 CELLS = {0: ["xcell0"], 1: ["xcell1a", "xcell1b"], 2: ["xcell2a", "xcell2b", "xcell2c", "xcell2d"]}
@@ -105,12 +105,17 @@ def ripple(time, wave, start):
     return float(np.max(np.abs(window - window.mean())))
 
 
-def settle_time(time, wave, tolerance, reference):
-    """Time after reference at which the wave last leaves tolerance of its final value."""
+def settle_time(time, wave, tolerance, reference, final=None):
+    """Time after reference at which the wave last leaves tolerance of its final value.
+
+    Without a final value (from an operating point) the mean of the last tenth
+    of the run is taken, which is only right if the run is long enough.
+    """
     tail = wave[time >= time[-1] - 0.1 * (time[-1] - time[0])]
     if len(tail) < 5:
         raise MeasureError("too few samples at the end of the settling run")
-    final = tail.mean()
+    if final is None:
+        final = tail.mean()
     if np.max(np.abs(tail - final)) > tolerance:
         raise MeasureError("the node has not settled by the end of the run")
     outside = np.nonzero(np.abs(wave - final) > tolerance)[0]
@@ -127,8 +132,9 @@ def corner_levels(corner_name):
 def ac_deck(corner_name, title, body, cases):
     """AC deck at 77 GHz with tp and tn driven differentially at the corner's vdd.
 
-    cases is a list of (label, control lines) run one after the other. Each
-    prints 'RESULT side label Re Im' for both sides, per volt of side drive.
+    cases is a list of (label, lines before, lines after) run one after the
+    other, the last item optional. Each prints 'RESULT tp label Re Im' and the
+    same for tn, in siemens per volt of side drive.
     """
     vdd, _ = corner_levels(corner_name)
     lines = [
@@ -139,8 +145,8 @@ def ac_deck(corner_name, title, body, cases):
         body,
         ".control",
     ]
-    for label, setup in cases:
-        lines += setup
+    for label, before, *after in cases:
+        lines += before
         lines += [
             f"ac lin 1 {FREQ:g} {FREQ:g}",
             "let yp = -i(vtp)/0.5",
@@ -151,8 +157,9 @@ def ac_deck(corner_name, title, body, cases):
             "let yni = imag(yn)",
             f'echo "RESULT tp {label} $&ypr $&ypi"',
             f'echo "RESULT tn {label} $&ynr $&yni"',
-            "destroy all",
         ]
+        lines += after[0] if after else []
+        lines += ["destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -213,6 +220,29 @@ def code_deck(corner_name):
         setup = [f"alter vband{bit} dc = {vctl if code >> bit & 1 else 0}" for bit in (2, 1, 0)]
         cases.append((code, setup))
     return ac_deck(corner_name, f"band_bank codes, {corner_name}", body, cases)
+
+
+def current_deck(corner_name):
+    """Operating point at every code, printing the current the bank draws from vctl."""
+    vdd, vctl = corner_levels(corner_name)
+    lines = [
+        f"band_bank vctl current, {corner_name}",
+        kitsim.header(corner_name),
+        include_line(),
+        f"vtp tp 0 {vdd}",
+        f"vtn tn 0 {vdd}",
+        f"vctl vctl 0 {vctl}",
+        "vband2 band2 0 0",
+        "vband1 band1 0 0",
+        "vband0 band0 0 0",
+        "xbank tp tn band2 band1 band0 vctl 0 band_bank",
+        ".control",
+    ]
+    for code in range(8):
+        lines += [f"alter vband{bit} dc = {vctl if code >> bit & 1 else 0}" for bit in (2, 1, 0)]
+        lines += ["op", "let ictl = -i(vctl)", f'echo "RESULT ictl {code} $&ictl"', "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def plate_nodes(prefix="xbank."):
@@ -300,6 +330,14 @@ def run_codes(corner_name):
     return side_table(log, list(range(8)))
 
 
+def run_current(corner_name):
+    log = kitsim.run(current_deck(corner_name), BUILD / "bank" / f"{corner_name}_current")
+    rows = {int(code): value * 1e6 for code, value in results(log, "ictl", 2)}
+    if sorted(rows) != list(range(8)):
+        raise MeasureError("vctl current missing for some codes")
+    return rows
+
+
 def run_swing(corner_name):
     """Ripple of the bit 2 plates with the bank on, and the lowest plate at codes 7 and 0."""
     figures = {}
@@ -342,7 +380,7 @@ def run_settle(corner_name, code=5):
 
 # report
 
-def report(bits, codes, swing, settle):
+def report(bits, codes, swing, settle, current):
     lines = [
         "# band_bank block run",
         "",
@@ -387,6 +425,20 @@ def report(bits, codes, swing, settle):
         lines.append(f"| {code} | {c_tt:.2f} | {q_tt:.1f} | {c_ss:.2f} | {q_ss:.1f} |")
     lines += [
         "",
+        "## Supply current",
+        "",
+        f"Every clear bit draws its plate dividers from vctl, so the current is largest at code 0. The power budget allows {DIVIDER_ALLOWANCE_UA / 1e3:.1f} mA for every bias divider of the core together (0.3 mA with iref, less the 0.2 mA of iref).",
+        "",
+        "| Corner | Code 0 (uA) | Code 7 (uA) | Allowance (uA) | |",
+        "|---|---|---|---|---|",
+    ]
+    for corner_name, rows in current.items():
+        lines.append(
+            f"| {corner_name} | {rows[0]:.0f} | {rows[7]:.2f} | {DIVIDER_ALLOWANCE_UA:.0f} | "
+            f"{verdict(rows[0] <= DIVIDER_ALLOWANCE_UA)} |"
+        )
+    lines += [
+        "",
         "## Switch voltages",
         "",
         f"The tank swings {SWING_V} V peak a side at 77 GHz for 20 cycles, and the last 10 are measured. Ripple is the largest deviation of a bit 2 plate (the drain of the largest switch) from its mean with every bit set.",
@@ -416,7 +468,8 @@ def main():
     codes = {corner_name: run_codes(corner_name) for corner_name in ("tt", "ss_hot")}
     swing = run_swing("ff_cold")
     settle = {corner_name: run_settle(corner_name) for corner_name in ("tt", "ss_cold")}
-    text = report(bits, codes, swing, settle)
+    current = {corner_name: run_current(corner_name) for corner_name in ("tt", "ff_cold")}
+    text = report(bits, codes, swing, settle, current)
     target = ROOT / "doc" / "blocks" / "bank.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)

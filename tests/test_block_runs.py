@@ -1,0 +1,228 @@
+"""Tests of the measurements behind the band_bank and varactor_pair block runs."""
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from blocks import bank_run, varactor_run  # noqa: E402
+from blocks.bank_run import MeasureError  # noqa: E402
+from tools import kitsim  # noqa: E402
+
+OMEGA = 2 * math.pi * 77e9
+
+
+def result_line(key, *values):
+    return "RESULT " + key + " " + " ".join(f"{value:.10g}" for value in values)
+
+
+def parallel_rc(resistance, capacitance):
+    return 1 / resistance, OMEGA * capacitance
+
+
+# C and Q from an admittance
+
+def test_parallel_rc_gives_its_c_and_q():
+    capacitance, quality = bank_run.side_figures(*parallel_rc(2e3, 10e-15))
+    assert capacitance == pytest.approx(10e-15, rel=1e-9)
+    assert quality == pytest.approx(OMEGA * 2e3 * 10e-15, rel=1e-9)
+
+
+def test_series_rc_gives_its_q():
+    resistance, capacitance = 50.0, 20e-15
+    admittance = 1 / (resistance + 1 / (1j * OMEGA * capacitance))
+    _, quality = bank_run.side_figures(admittance.real, admittance.imag)
+    assert quality == pytest.approx(1 / (OMEGA * resistance * capacitance), rel=1e-9)
+
+
+def test_inductive_or_lossless_admittance_fails():
+    with pytest.raises(MeasureError, match="not capacitive"):
+        bank_run.side_figures(1e-4, -1e-3)
+    with pytest.raises(MeasureError, match="no loss"):
+        bank_run.side_figures(0.0, 1e-3)
+
+
+# RESULT lines
+
+def test_results_reads_every_line_of_a_key():
+    log = "\n".join(["noise", result_line("tp", 1, 2e-4, 3e-3), result_line("tp", 2, 4e-4, 5e-3)])
+    assert bank_run.results(log, "tp", 3) == [(1, 2e-4, 3e-3), (2, 4e-4, 5e-3)]
+
+
+@pytest.mark.parametrize("line", [
+    "RESULT tp 1 2e-4",
+    "RESULT tp 1 2e-4 abc",
+    "RESULT tp 1 nan 3e-3",
+])
+def test_garbled_result_fails(line):
+    with pytest.raises(MeasureError):
+        bank_run.results(line, "tp", 3)
+
+
+def test_missing_result_fails():
+    with pytest.raises(MeasureError, match="no RESULT line for tp"):
+        bank_run.results("ngspice ended early\n", "tp", 3)
+
+
+# both sides of the tank
+
+def side_log(label, positive, negative):
+    return "\n".join([
+        result_line("tp", label, *parallel_rc(*positive)),
+        result_line("tn", label, *parallel_rc(*negative)),
+    ])
+
+
+@pytest.mark.parametrize("positive, negative", [
+    ((1e3, 10e-15), (4e3, 10e-15)),
+    ((4e3, 10e-15), (1e3, 10e-15)),
+])
+def test_side_table_keeps_the_lower_q(positive, negative):
+    capacitance, quality = bank_run.side_table(side_log(0, positive, negative), [0])[0]
+    assert capacitance == pytest.approx(10.0)
+    assert quality == pytest.approx(OMEGA * 1e3 * 10e-15)
+
+
+def test_side_table_fails_on_unequal_sides():
+    with pytest.raises(MeasureError, match="differ"):
+        bank_run.side_table(side_log(0, (1e3, 10e-15), (1e3, 11e-15)), [0])
+
+
+def test_side_table_fails_on_a_missing_case():
+    with pytest.raises(MeasureError, match="case 1"):
+        bank_run.side_table(side_log(0, (1e3, 10e-15), (1e3, 10e-15)), [0, 1])
+
+
+# the AC deck itself, on plain R and C
+
+def test_ac_deck_measures_a_known_network(tmp_path):
+    # 2 fF from tp to tn counts 4 fF on each side of the virtual ground
+    body = "\n".join([
+        "rp tp 0 2k",
+        "cp tp 0 10f",
+        "rn tn 0 2k",
+        "cn tn 0 10f",
+        "cx tp tn 2f",
+    ])
+    deck = bank_run.ac_deck("tt", "known network", body, [(0, [])])
+    log = kitsim.run(deck, tmp_path)
+    capacitance, quality = bank_run.side_table(log, [0])[0]
+    assert capacitance == pytest.approx(14.0, rel=1e-3)
+    assert quality == pytest.approx(OMEGA * 2e3 * 14e-15, rel=1e-3)
+
+
+# transient figures
+
+def write_table(path, names, columns):
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_read_table_reads_named_columns(tmp_path):
+    path = tmp_path / "data.txt"
+    write_table(path, ["time", "v(a)"], [[0.0, 1e-12, 2e-12], [0.1, 0.2, 0.3]])
+    data = bank_run.read_table(path)
+    assert list(data["v(a)"]) == pytest.approx([0.1, 0.2, 0.3])
+
+
+def test_read_table_fails_on_missing_or_garbled_file(tmp_path):
+    with pytest.raises(MeasureError, match="no ngspice data file"):
+        bank_run.read_table(tmp_path / "absent.txt")
+    path = tmp_path / "data.txt"
+    path.write_text("time v(a)\n0 0.1\n1e-12 oops\n2e-12 0.3\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        bank_run.read_table(path)
+    path.write_text("time v(a)\n0 0.1\n1e-12\n2e-12 0.3\n")
+    with pytest.raises(MeasureError, match="columns"):
+        bank_run.read_table(path)
+
+
+def test_ripple_of_a_sine():
+    time = np.linspace(0, 40 / 77e9, 8001)
+    wave = 0.05 + 0.016 * np.sin(OMEGA * time)
+    assert bank_run.ripple(time, wave, 10 / 77e9) == pytest.approx(0.016, rel=1e-3)
+
+
+def test_settle_time_of_an_exponential():
+    tau, start = 100e-12, 200e-12
+    time = np.linspace(0, 3e-9, 30001)
+    wave = 0.6 + np.where(time < start, 0.0, 0.5 * np.exp(-(time - start) / tau))
+    expected = tau * math.log(0.5 / 0.03)
+    assert bank_run.settle_time(time, wave, 0.03, start) == pytest.approx(expected, abs=0.5e-12)
+
+
+def test_settle_time_uses_a_given_final_value():
+    tau, start = 400e-12, 200e-12
+    time = np.linspace(0, 2e-9, 20001)
+    wave = 1.15 + np.where(time < start, 0.0, 0.3 * np.exp(-(time - start) / tau))
+    expected = tau * math.log(0.3 / 0.03)
+    assert bank_run.settle_time(time, wave, 0.03, start, final=1.15) == pytest.approx(expected, abs=0.5e-12)
+    with pytest.raises(MeasureError, match="not settled"):
+        bank_run.settle_time(time, wave, 0.03, start, final=1.10)
+
+
+def test_settle_time_fails_when_still_moving():
+    time = np.linspace(0, 1e-9, 1001)
+    wave = np.sin(2 * math.pi * time / 0.4e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        bank_run.settle_time(time, wave, 0.03, 0.2e-9)
+
+
+# varactor analysis from a synthetic C-V
+
+def cv_log(capacitance, vgate, gain):
+    """RESULT lines for every vtune step of a varactor run, lossless but for Q = 20."""
+    lines = []
+    for step, value in enumerate(capacitance):
+        imag = OMEGA * value * 1e-15
+        lines += [
+            result_line("tp", step, imag / 20, imag),
+            result_line("tn", step, imag / 20, imag),
+            result_line("bias", step, vgate, 0.35),
+            result_line("gain", step, gain[step]),
+        ]
+    return "\n".join(lines)
+
+
+def test_varactor_sides_and_inversion_edge():
+    capacitance = [40 - 2 * step for step in range(13)]
+    capacitance[2], capacitance[6], capacitance[10] = 30.0, 22.0, 18.0
+    figures = varactor_run.analyse(cv_log(capacitance, 1.1, [0.8] * 13))
+    assert figures["lower"] == pytest.approx(8.0)
+    assert figures["upper"] == pytest.approx(4.0)
+    assert figures["vgate"] == pytest.approx(1.1)
+    assert figures["gate_well_min"] == pytest.approx(1.1 - 1.0 - 0.29 * 0.8)
+    assert figures["inversion_floor"] == pytest.approx(-0.35 + 0.1)
+
+
+@pytest.mark.parametrize("high_step", [2, 10])
+def test_varactor_oxide_takes_the_worst_point(high_step):
+    gain = [0.5] * 13
+    gain[high_step] = 0.9
+    figures = varactor_run.analyse(cv_log([30 - step for step in range(13)], 1.1, gain))
+    expected = max(abs(1.1 - step / 10) + 0.29 * gain[step] for step in range(2, 11))
+    assert figures["oxide"] == pytest.approx(expected)
+    assert figures["gate_swing"] == pytest.approx(0.29 * 0.9)
+
+
+def test_varactor_fails_without_bias_lines():
+    log = "\n".join(line for line in cv_log([30.0] * 13, 1.1, [0.8] * 13).splitlines() if "bias" not in line)
+    with pytest.raises(MeasureError, match="bias"):
+        varactor_run.analyse(log)
+
+
+# the command line
+
+@pytest.mark.parametrize("script", ["blocks/bank_run.py", "blocks/varactor_run.py"])
+def test_run_without_the_kit_fails_clearly(script):
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, script], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "PDK_ROOT is not set" in result.stderr
