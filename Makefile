@@ -7,9 +7,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 GENERATED := build/tank_line.sp build/buffer_stubs.sp build/startup_kick.sp
 
-.PHONY: all bands test pytest signoff blocks clean
+.PHONY: all deps bands test pytest signoff blocks clean
 
-all: $(GENERATED)
+all: deps $(GENERATED)
+
+# numpy for the line module, pytest for the tests
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 build/tank_line.sp: $(wildcard tankline/*.py)
 	@mkdir -p build
@@ -27,9 +32,10 @@ build/startup_kick.sp: benches/kick.py Makefile
 
 # the band table at the typical corner
 bands: all
-	$(SIGNOFF) sim signoff/baobab_tank.toml tuning --corner tt
+	$(SIGNOFF) sim signoff/baobab_tank.toml tuning --corner tt --out build/bands
+	@cat build/bands/spec/tuning/tt/post.log
 
-pytest:
+pytest: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

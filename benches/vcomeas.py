@@ -7,6 +7,9 @@ import numpy as np
 
 LOAD_OHM = 50.0
 MIN_CYCLES = 20
+# A tuning point starts near its settled swing, and its period settles within the first
+# 0.2 ns of 0.6. The last 60 % keeps 20 whole cycles down to about 60 GHz.
+SETTLED_FROM = 0.4
 DEAD_AMPLITUDE_V = 0.1
 COVERAGE_LOW_HZ = 77e9
 COVERAGE_HIGH_HZ = 82e9
@@ -97,25 +100,25 @@ def window(time, signal, start, stop):
 # Tuning point
 
 def measure_frequency(time, vdiff, min_cycles=MIN_CYCLES):
-    """Frequency from rising crossings over the second half of the record.
+    """Frequency from rising crossings over the last 60 % of the record.
 
     Returns (frequency, first crossing, last crossing, differential amplitude).
     """
-    start = time[0] + 0.5 * (time[-1] - time[0])
+    start = time[0] + SETTLED_FROM * (time[-1] - time[0])
     _, late = window(time, vdiff, start, time[-1])
     amplitude = peak_amplitude(late)
     if amplitude < DEAD_AMPLITUDE_V:
         raise DeadOscillator(
             f"oscillation is dead: differential amplitude {amplitude * 1e3:.1f} mV "
-            f"in the second half, under {DEAD_AMPLITUDE_V * 1e3:.0f} mV")
+            f"after {start * 1e9:.3f} ns, under {DEAD_AMPLITUDE_V * 1e3:.0f} mV")
 
     crossings = rising_crossings(time, vdiff)
     crossings = crossings[crossings >= start]
     cycles = len(crossings) - 1
     if cycles < min_cycles:
         raise MeasureError(
-            f"too few cycles: {max(cycles, 0)} whole cycles in the second half "
-            f"({(time[-1] - start) * 1e9:.3f} ns), need {min_cycles}")
+            f"too few cycles: {max(cycles, 0)} whole cycles in the last "
+            f"{(time[-1] - start) * 1e9:.3f} ns, need {min_cycles}")
     first, last = crossings[0], crossings[-1]
     return cycles / (last - first), first, last, amplitude
 

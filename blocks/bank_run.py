@@ -414,7 +414,7 @@ def report(bits, codes, swing, settle, current):
         "",
         "## Codes",
         "",
-        "The whole bank per band code, C per side and its Q. The model and the tank budget take these figures.",
+        "The whole bank per band code, C per side and its Q, with the fixed offset cap of about 2.1 fF a side. The model and the tank budget take these figures.",
         "",
         "| Code | C tt (fF) | Q tt | C ss_hot (fF) | Q ss_hot |",
         "|---|---|---|---|---|",

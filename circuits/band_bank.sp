@@ -56,6 +56,14 @@ cwiregate gate gnd 1f $ wire load
 .ends band_driver
 
 .subckt band_bank tp tn band2 band1 band0 vctl gnd
+* fixed offset
+* The corners spread the band ranges over 9 %, from ss_hot (lowest) to
+* ff_cold (highest). 2.1 fF a side moves every band down 0.9 %, which leaves
+* about 150 MHz of coverage at both ends. 1.15 um square is the smallest
+* cap_cmim that meets the 1.3 um2 area rule.
+xfixedp tp gnd cap_cmim w=1.15u l=1.15u
+xfixedn tn gnd cap_cmim w=1.15u l=1.15u
+
 * bit 0
 xdriver0 band0 gate0 bias0 vctl gnd band_driver
 xcell0 tp tn gate0 bias0 gnd band_cell

@@ -70,18 +70,26 @@ def test_frequency_on_nonuniform_axis():
     measured, first, last, amplitude = vcomeas.measure_frequency(time, vdiff)
     assert measured == pytest.approx(frequency, rel=1e-4)
     assert amplitude == pytest.approx(0.6, rel=1e-3)
-    assert first >= 0.3 * NS and last <= 0.6 * NS
+    assert first >= 0.24 * NS and last <= 0.6 * NS
 
 
 def test_frequency_follows_a_late_step():
-    # The first half runs at another frequency and must not count
+    # The first 40 % runs at another frequency and must not count
     time = nonuniform_time(0.6 * NS, 0.2 * PS)
     early, late = 74 * GHZ, 80 * GHZ
-    switch = 0.3 * NS
+    switch = 0.24 * NS
     phase = np.where(time < switch, 2 * np.pi * early * time,
                      2 * np.pi * (early * switch + late * (time - switch)))
     measured = vcomeas.measure_frequency(time, 0.5 * np.sin(phase))[0]
     assert measured == pytest.approx(late, rel=1e-4)
+
+
+def test_low_band_has_enough_cycles():
+    # 66.7 GHz puts 20.0 periods into the second half, so only 19 whole cycles lie
+    # between its crossings there (ss_hot band 7 runs near 69 GHz)
+    frequency = 66.7 * GHZ
+    time, vdiff, _, _ = tuning_columns(frequency)
+    assert vcomeas.measure_frequency(time, vdiff)[0] == pytest.approx(frequency, rel=1e-4)
 
 
 def test_power_of_known_amplitudes():

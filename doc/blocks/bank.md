@@ -18,18 +18,18 @@ Each bit is simulated alone with its own driver. The budget per side is 6.2 fF a
 
 ## Codes
 
-The whole bank per band code, C per side and its Q. The model and the tank budget take these figures.
+The whole bank per band code, C per side and its Q, with the fixed offset cap of about 2.1 fF a side. The model and the tank budget take these figures.
 
 | Code | C tt (fF) | Q tt | C ss_hot (fF) | Q ss_hot |
 |---|---|---|---|---|
-| 0 | 27.13 | 84.8 | 28.86 | 83.4 |
-| 1 | 29.44 | 41.4 | 31.37 | 32.1 |
-| 2 | 31.74 | 28.8 | 33.88 | 21.0 |
-| 3 | 34.04 | 22.8 | 36.39 | 16.2 |
-| 4 | 36.32 | 19.3 | 38.87 | 13.5 |
-| 5 | 38.62 | 17.0 | 41.39 | 11.8 |
-| 6 | 40.92 | 15.4 | 43.89 | 10.6 |
-| 7 | 43.23 | 14.1 | 46.41 | 9.7 |
+| 0 | 29.30 | 91.5 | 31.23 | 90.2 |
+| 1 | 31.60 | 44.5 | 33.74 | 34.5 |
+| 2 | 33.90 | 30.8 | 36.25 | 22.5 |
+| 3 | 36.21 | 24.3 | 38.76 | 17.3 |
+| 4 | 38.49 | 20.4 | 41.24 | 14.3 |
+| 5 | 40.79 | 17.9 | 43.75 | 12.5 |
+| 6 | 43.09 | 16.2 | 46.26 | 11.2 |
+| 7 | 45.39 | 14.9 | 48.77 | 10.2 |
 
 ## Supply current
 
