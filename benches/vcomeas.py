@@ -60,6 +60,17 @@ def read_wrdata(path, columns):
     return data
 
 
+def read_named(path):
+    """A wrdata file as a dict of its columns by vector name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    names = lines[0].split() if lines else []
+    data = read_wrdata(path, len(names))
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
 def _is_number(text):
     try:
         float(text)

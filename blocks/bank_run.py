@@ -10,8 +10,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from tools import kitsim  # noqa: E402
+from vcomeas import MeasureError, read_named  # noqa: E402
 
 FREQ = 77e9
 OMEGA = 2 * math.pi * FREQ
@@ -35,10 +37,6 @@ SETTLE_TOLERANCE_V = 0.03
 
 BITS = {0: 1, 1: 2, 2: 4}
 CELLS = {0: ["xcell0"], 1: ["xcell1a", "xcell1b"], 2: ["xcell2a", "xcell2b", "xcell2c", "xcell2d"]}
-
-
-class MeasureError(RuntimeError):
-    pass
 
 
 # measurement helpers
@@ -71,30 +69,6 @@ def side_figures(y_real, y_imag, omega=OMEGA):
     if y_imag <= 0:
         raise MeasureError(f"admittance is not capacitive (Im Y = {y_imag:g} S)")
     return y_imag / omega, y_imag / y_real
-
-
-def read_table(path):
-    """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of arrays."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no ngspice data file {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds no data")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        parts = line.split()
-        if len(parts) != len(names):
-            raise MeasureError(f"{path}:{number}: expected {len(names)} columns, got {len(parts)}")
-        try:
-            rows.append([float(text) for text in parts])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unparsed line {line!r}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds non-finite values")
-    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def ripple(time, wave, start):
@@ -345,7 +319,7 @@ def run_swing(corner_name):
     for code in (7, 0):
         folder = BUILD / "bank" / f"{corner_name}_swing{code}"
         kitsim.run(swing_deck(corner_name, code, "swing.txt"), folder)
-        data = read_table(folder / "swing.txt")
+        data = read_named(folder / "swing.txt")
         time = data.get("time")
         if time is None:
             raise MeasureError(f"{folder}/swing.txt has no time column")
@@ -367,7 +341,7 @@ def run_swing(corner_name):
 def run_settle(corner_name, code=5):
     folder = BUILD / "bank" / f"{corner_name}_settle"
     kitsim.run(settle_deck(corner_name, code, "settle.txt"), folder)
-    data = read_table(folder / "settle.txt")
+    data = read_named(folder / "settle.txt")
     time = data["time"]
     worst = 0.0
     for cell in ("xcell0", "xcell1a", "xcell2a"):

@@ -9,7 +9,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
 from tools import kitsim  # noqa: E402
+from vcomeas import read_wrdata  # noqa: E402
 
 # tank near mid band: line, 110 fF a side, 300 ohm differential loss (Q about 9 at 77 GHz)
 SIDE_CAPACITANCE = "110f"
@@ -22,14 +25,6 @@ def total_noise_volts(log):
     if not match:
         raise kitsim.SimError("no onoise_total in the .noise log")
     return float(match.group(1))
-
-
-def read_table(path):
-    rows = [line.split() for line in pathlib.Path(path).read_text().splitlines()[1:] if line.strip()]
-    data = np.array(rows, dtype=float)
-    if data.ndim != 2 or len(data) < 10:
-        raise kitsim.SimError(f"{path}: too few AC points")
-    return data
 
 
 def main():
@@ -63,9 +58,8 @@ wrdata transfer.dat z2
 .end
 """
     kitsim.run(transfer, folder, name="transfer")
-    data = read_table(folder / "transfer.dat")
+    data = read_wrdata(folder / "transfer.dat", columns=2)
     frequency = data[:, 0]
-    # wrdata writes real and imaginary columns for an AC plot
     z2 = data[:, 1]
     integral = float(np.sum(0.5 * (z2[1:] + z2[:-1]) * np.diff(frequency)))
 

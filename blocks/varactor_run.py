@@ -12,7 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from blocks.bank_run import (  # noqa: E402
-    BUILD, MeasureError, ac_deck, corner_levels, read_table, results, settle_time, side_table, verdict,
+    BUILD, MeasureError, ac_deck, corner_levels, read_named, results, settle_time, side_table, verdict,
 )
 from tools import kitsim  # noqa: E402
 
@@ -185,7 +185,7 @@ def run_cv(corner_name, circuit=CIRCUIT, tag=""):
 def run_settle(corner_name, final):
     folder = BUILD / "varactor" / f"{corner_name}_settle"
     kitsim.run(settle_deck(corner_name, "settle.txt"), folder)
-    data = read_table(folder / "settle.txt")
+    data = read_named(folder / "settle.txt")
     for key in ("time", "v(xvar.gatep)", "v(vtune)"):
         if key not in data:
             raise MeasureError(f"{folder}/settle.txt has no column {key}")

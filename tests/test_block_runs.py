@@ -125,23 +125,29 @@ def write_table(path, names, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
-def test_read_table_reads_named_columns(tmp_path):
+def test_read_named_reads_named_columns(tmp_path):
     path = tmp_path / "data.txt"
-    write_table(path, ["time", "v(a)"], [[0.0, 1e-12, 2e-12], [0.1, 0.2, 0.3]])
-    data = bank_run.read_table(path)
-    assert list(data["v(a)"]) == pytest.approx([0.1, 0.2, 0.3])
+    time = [index * 1e-12 for index in range(20)]
+    wave = [0.1 * index for index in range(20)]
+    write_table(path, ["time", "v(a)"], [time, wave])
+    data = bank_run.read_named(path)
+    assert list(data["v(a)"]) == pytest.approx(wave)
+    assert list(data["time"]) == pytest.approx(time)
 
 
-def test_read_table_fails_on_missing_or_garbled_file(tmp_path):
-    with pytest.raises(MeasureError, match="no ngspice data file"):
-        bank_run.read_table(tmp_path / "absent.txt")
+def test_read_named_fails_on_missing_or_garbled_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        bank_run.read_named(tmp_path / "absent.txt")
     path = tmp_path / "data.txt"
-    path.write_text("time v(a)\n0 0.1\n1e-12 oops\n2e-12 0.3\n")
-    with pytest.raises(MeasureError, match="unparsed"):
-        bank_run.read_table(path)
-    path.write_text("time v(a)\n0 0.1\n1e-12\n2e-12 0.3\n")
-    with pytest.raises(MeasureError, match="columns"):
-        bank_run.read_table(path)
+    lines = ["time v(a)"] + [f"{index}e-12 0.1" for index in range(20)]
+    lines[5] = "4e-12 oops"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not numeric"):
+        bank_run.read_named(path)
+    lines[5] = "4e-12"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="fields, expected 2"):
+        bank_run.read_named(path)
 
 
 def test_ripple_of_a_sine():
