@@ -41,9 +41,11 @@ says where that run is not built yet.
        range sits in depletion on a convex C-V. From 0.6 to 1.0 V a band moves
        less than one step and misses its upper neighbour.
      - serious
-     - Gate bias kept inside its window at every corner, minimum-length
-       fingers, and the varactor sized by its weaker side (each half of the
-       tune range at least 1.2 band steps at every corner).
+     - Gate bias kept inside its window at every corner, and the varactor
+       sized by its weaker side (each half of the tune range at least 1.2 band
+       steps at every corner). The plan asked for minimum-length fingers, but
+       those do not tune in the kit's model, so the first cut uses 1 um
+       fingers and misses the capacitance budget (listed as pending).
      - The varactor run ``blocks/varactor_run.py`` (doc/blocks/varactor.md).
        Rows overlap, overlap_mismatch and oxide.
    * - DR-4

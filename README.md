@@ -94,7 +94,7 @@ While working on one bench, `signoff sim signoff/baobab_tank.toml tuning --corne
 | stress | tail code 3, bands 0 and 7, vtune 0.2 and 1.0 V | power_total, power_core, oxide | 15 s a run, 3.7 s a point |
 | line | ngspice AC on the generated ladder against the closed form | ladder_match, line_q | under 1 s |
 
-The CPU times were measured at tt with `/usr/bin/time` on the decks that signoff wrote. A whole `signoff run` took 3 min 6 s of wall time and 21 CPU-minutes on 8 cores. `.ci/run` prints its own wall time at the end.
+The CPU times were measured at tt with `/usr/bin/time` on the decks that signoff wrote. `.ci/run` on a clean clone with an empty HOME took 205 s of wall time and 22 CPU-minutes on 8 cores (2026-12-22), of which `signoff run` took about 3 min. It prints its own wall time at the end.
 
 ## Layout of the repository
 
