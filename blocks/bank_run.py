@@ -227,6 +227,25 @@ def plate_nodes(prefix="xbank."):
     return nodes
 
 
+def bank_transient(nodes, tran, data_name):
+    """The bank instance, a transient and a wrdata file of the given nodes."""
+    vectors = " ".join(f"v({node})" for node in nodes)
+    return [
+        "xbank tp tn band2 band1 band0 vctl 0 band_bank",
+        ".options method=gear reltol=1e-4",
+        ".save " + vectors,
+        tran,
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data_name} {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
 def swing_deck(corner_name, code, data_name):
     """Transient with the tank swinging SWING_V a side at 77 GHz."""
     vdd, vctl = corner_levels(corner_name)
@@ -241,18 +260,7 @@ def swing_deck(corner_name, code, data_name):
         f"vtn tn 0 sin({vdd} {-SWING_V} {FREQ:g})",
         f"vctl vctl 0 {vctl}",
         *bands,
-        "xbank tp tn band2 band1 band0 vctl 0 band_bank",
-        ".options method=gear reltol=1e-4",
-        ".save " + " ".join(f"v({node})" for node in nodes),
-        f".tran 0.05p {20 * period:.4g}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data_name} " + " ".join(f"v({node})" for node in nodes),
-        ".endc",
-        ".end",
-        "",
+        *bank_transient(nodes, f".tran 0.05p {20 * period:.4g}", data_name),
     ])
 
 
@@ -273,18 +281,7 @@ def settle_deck(corner_name, code, data_name):
         f"vtn tn 0 pwl(0 0 {ramp} {vdd})",
         f"vctl vctl 0 pwl(0 0 {ramp} {vctl})",
         *bands,
-        "xbank tp tn band2 band1 band0 vctl 0 band_bank",
-        ".options method=gear reltol=1e-4",
-        ".save " + " ".join(f"v({node})" for node in nodes),
-        ".tran 0.5p 2n",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data_name} " + " ".join(f"v({node})" for node in nodes),
-        ".endc",
-        ".end",
-        "",
+        *bank_transient(nodes, ".tran 0.5p 2n", data_name),
     ])
 
 
