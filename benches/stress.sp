@@ -58,85 +58,33 @@ foreach band 0 1
   echo "total_mw = $&total_mw"
   * oxide: the static rail, then every gate that sees the tank swing
   meas tran oxide max v(vctl) from=0.3n to=0.6n
-  let across = abs(v(xvco.xvaractor.gatep) - v(vtune))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
+  foreach gate gatep gaten
+   let across = abs(v(xvco.xvaractor.$gate) - v(vtune))
+   meas tran swing max across from=0.3n to=0.6n
+   if swing > oxide
     let oxide = swing
+   end
   end
-  let across = abs(v(xvco.xvaractor.gaten) - v(vtune))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
+  foreach plate xcell0.platep xcell0.platen
+   let across = abs(v(xvco.xbank.gate0) - v(xvco.xbank.$plate))
+   meas tran swing max across from=0.3n to=0.6n
+   if swing > oxide
     let oxide = swing
+   end
   end
-  let across = abs(v(xvco.xbank.gate0) - v(xvco.xbank.xcell0.platep))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
+  foreach plate xcell1a.platep xcell1a.platen xcell1b.platep xcell1b.platen
+   let across = abs(v(xvco.xbank.gate1) - v(xvco.xbank.$plate))
+   meas tran swing max across from=0.3n to=0.6n
+   if swing > oxide
     let oxide = swing
+   end
   end
-  let across = abs(v(xvco.xbank.gate0) - v(xvco.xbank.xcell0.platen))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
+  foreach plate xcell2a.platep xcell2a.platen xcell2b.platep xcell2b.platen xcell2c.platep xcell2c.platen xcell2d.platep xcell2d.platen
+   let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.$plate))
+   meas tran swing max across from=0.3n to=0.6n
+   if swing > oxide
     let oxide = swing
-  end
-  let across = abs(v(xvco.xbank.gate1) - v(xvco.xbank.xcell1a.platep))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
-    let oxide = swing
-  end
-  let across = abs(v(xvco.xbank.gate1) - v(xvco.xbank.xcell1a.platen))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
-    let oxide = swing
-  end
-  let across = abs(v(xvco.xbank.gate1) - v(xvco.xbank.xcell1b.platep))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
-    let oxide = swing
-  end
-  let across = abs(v(xvco.xbank.gate1) - v(xvco.xbank.xcell1b.platen))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
-    let oxide = swing
-  end
-  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2a.platep))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
-    let oxide = swing
-  end
-  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2a.platen))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
-    let oxide = swing
-  end
-  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2b.platep))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
-    let oxide = swing
-  end
-  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2b.platen))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
-    let oxide = swing
-  end
-  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2c.platep))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
-    let oxide = swing
-  end
-  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2c.platen))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
-    let oxide = swing
-  end
-  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2d.platep))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
-    let oxide = swing
-  end
-  let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.xcell2d.platen))
-  meas tran swing max across from=0.3n to=0.6n
-  if swing > oxide
-    let oxide = swing
+   end
   end
   echo "oxide_v = $&oxide"
   destroy all
