@@ -40,7 +40,7 @@ python3 -m tankline tank build/tank_line.sp
 
 ## Leq and Q
 
-The figures below come from `python3 -m tankline table`. The closed-form columns use the equations above with the sqrt(f) loss. The ladder columns are the input impedance of the written ladder from the module's ABCD cascade.
+The figures below come from `python3 -m tankline table`, so they belong to the line module alone and not to a simulation of the core. The closed-form columns use the equations above with the sqrt(f) loss. The ladder columns are the input impedance of the written ladder from the module's ABCD cascade.
 
 | Frequency (GHz) | Leq, closed form (pH) | Leq, ladder (pH) | Q, closed form | Q, ladder |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The figures below come from `python3 -m tankline table`. The closed-form columns
 | 79.5 | 69.70 | 69.66 | 20.26 | 20.49 |
 | 85.6 | 70.46 | 70.42 | 20.82 | 21.61 |
 
-73.8 and 85.6 GHz are the bottom and top of the typical tuning range. At the top the ladder overstates Q by about 4 %, which is optimistic for start-up and amplitude in band 0.
+73.8 and 85.6 GHz are the bottom and top of the typical tuning range in the plan. The schematic of the core runs from 74.1 to 86.8 GHz at tt (doc/blocks/tank.md). At the top the ladder overstates Q by about 4 %, which is optimistic for start-up and amplitude in band 0.
 
 ## Buffer matching lines
 
@@ -72,8 +72,8 @@ The sign-off bench `benches/line.py` includes `build/tank_line.sp`, drives ta ag
 
 | Figure | Value | Source |
 |---|---|---|
-| z_error_pct | 0.0094 | ngspice on the ladder, tt header |
-| q_77ghz | 20.003 | ngspice on the ladder, tt header |
+| z_error_pct | 0.0094 | ngspice on the ladder, tt header, sign-off run of 2026-12-22 |
+| q_77ghz | 20.003 | ngspice on the ladder, tt header, sign-off run of 2026-12-22 |
 
 The bench can be run by hand with `SIGNOFF_DIR=/tmp/line_run python3 benches/line.py`.
 

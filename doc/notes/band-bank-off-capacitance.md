@@ -5,3 +5,5 @@ The budget asks for 6.2 fF on and 3.1 fF off a side per unit, with Q of at least
 The first cut biased the plates with rppd, whose 26 um long bodies added about 0.3 fF more to the off capacitance of a unit. The bias resistors are now rhigh, 4.6 um long. Three 4 um fingers gave the lowest off capacitance for the same Q (one finger 3.75 fF, fifteen fingers 3.84 fF, three 3.57 fF before the wire loads).
 
 The miss is kept in the results of the bank block run. With 7 units the bank adds 27.1 fF a side at code 0 instead of 22 fF and moves 16.1 fF instead of 21.7 fF from code 0 to 7, which the tank budget has to absorb.
+
+The figures come from the bank block run on the schematic (`python3 blocks/bank_run.py`, doc/blocks/bank.md). The finger and bias variants are not part of the block run, so they are not rerun with it.
