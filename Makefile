@@ -5,11 +5,15 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-GENERATED := build/tank_line.sp build/buffer_stubs.sp build/startup_kick.sp
+GENERATED := build/tank_line.sp build/tank_bus.sp build/buffer_stubs.sp build/startup_kick.sp
+DRAWN := vco_pair band_bank tail_dac varactor_pair
+LAYOUTS := $(patsubst %,build/gds/%.gds,$(DRAWN))
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
 .PHONY: all deps bands test pytest signoff blocks clean
 
-all: deps $(GENERATED)
+all: deps $(GENERATED) $(LAYOUTS)
 
 # numpy for the line module, pytest for the tests
 deps:
@@ -20,9 +24,18 @@ build/tank_line.sp: $(wildcard tankline/*.py)
 	@mkdir -p build
 	$(PYTHON) -m tankline tank $@
 
+build/tank_bus.sp: $(wildcard tankline/*.py)
+	@mkdir -p build
+	$(PYTHON) -m tankline bus $@
+
 build/buffer_stubs.sp: $(wildcard tankline/*.py)
 	@mkdir -p build
 	$(PYTHON) -m tankline stubs $@
+
+# the drawn core, one cell a block, from the kit's PCells
+build/gds/%.gds: layout/core.py layout/%.py
+	@mkdir -p build/gds
+	klayout -zz -r layout/core.py -rd cell=$* -rd out=$@
 
 # tank noise for the start-up bench; 6.3 uA rms is the size that python3 blocks/kick_size.py
 # finds from .noise (0.27 mV rms across the tank)

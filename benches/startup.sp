@@ -7,7 +7,7 @@
 
 * supplies and reference, ramped
 vcc vcc 0 PWL(0 0 200p {vdd})
-vccbuf vccbuf 0 PWL(0 0 200p {vdd})
+vccbuf vccbuf 0 PWL(0 0 200p {vbuf})
 vctl vctl 0 PWL(0 0 200p {vctl})
 iref 0 iref PWL(0 0 200p 200u)
 rref iref 0 100k
@@ -37,7 +37,7 @@ rloadn outn 0 50
 * oscillator the same way at every run; ngspice devices are silent
 xkick xvco.tp xvco.tn startup_kick
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-3 method=gear
 
 .control
 save v(xvco.tp) v(xvco.tn)

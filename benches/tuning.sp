@@ -6,7 +6,7 @@
 
 * supplies
 vcc vcc 0 {vdd}
-vccbuf vccbuf 0 {vdd}
+vccbuf vccbuf 0 {vbuf}
 vctl vctl 0 {vctl}
 
 * codes and tune, each through 1 kohm
@@ -38,7 +38,7 @@ rloadn outn 0 50
 * so that 0.6 ns is enough for 20 settled cycles
 ikick xvco.tp xvco.tn PULSE(0 10m 1p 0.5p 0.5p 1.5p 1)
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-3 method=gear
 
 .control
 save v(xvco.tp) v(xvco.tn) v(outp) v(outn)
@@ -53,7 +53,7 @@ foreach b2 0 1
     alterparam pb0 = $b0
     alterparam pvt = $mv
     reset
-    tran 0.2p 0.6n 0 0.2p
+    tran 0.1p 0.6n 0 0.1p
     let vd = v(xvco.tp) - v(xvco.tn)
     let code = 4*$b2 + 2*$b1 + $b0
     set fname = "tuning_b{$&code}_v{$mv}.dat"

@@ -205,6 +205,13 @@ def coverage_margin(ranges, low_edge=COVERAGE_LOW_HZ, high_edge=COVERAGE_HIGH_HZ
     return min(margins)
 
 
+def edge_margin(top, bottom, low_edge=COVERAGE_LOW_HZ, high_edge=COVERAGE_HIGH_HZ):
+    """The smaller of how far the highest point lies above the high edge and the lowest below the low edge."""
+    if not math.isfinite(top) or not math.isfinite(bottom) or top <= 0 or bottom <= 0:
+        raise MeasureError(f"range ends must be finite frequencies, got {top!r} and {bottom!r}")
+    return min(top - high_edge, low_edge - bottom)
+
+
 def overlap_margin(ranges, centre):
     """How far each neighbouring code's centre frequency lies inside a band's range, worst case."""
     margins = []

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block run of band_bank: C and Q at 77 GHz per bit and per code, switch ripple and plate settling."""
+"""Block run of band_bank: C and Q at 77 GHz per unit, bit and code, switch ripple, bias current and plate settling."""
 
 import math
 import pathlib
@@ -19,10 +19,17 @@ FREQ = 77e9
 OMEGA = 2 * math.pi * FREQ
 BUILD = ROOT / "build" / "blocks"
 COMMAND = "python3 blocks/bank_run.py"
+SCHEMATIC = ROOT / "circuits" / "band_bank.sp"
+EXTRACTED = ROOT / "build" / "extracted" / "band_bank.spice"
 
-# budgets per side, typical
-UNIT_ON_FF = 6.2
-UNIT_OFF_FF = 3.1
+# drawn cell, from layout/band_bank.py
+CELL_SIZE = (89.46, 28.35)
+ROWS_HEIGHT = 28.24
+
+# plan per unit and side, typical
+UNIT_ON_FF = 11.0
+UNIT_OFF_FF = 6.4
+UNIT_RATIO = 1.7
 BUDGET_TOLERANCE = 0.05
 Q_MIN = 8.0
 RIPPLE_MAX_MV = 40.0
@@ -31,7 +38,7 @@ SETTLE_MAX_PS = 300.0
 DIVIDER_ALLOWANCE_UA = 100.0
 
 # transient drive
-SWING_V = 0.29
+SWING_V = 0.35
 RAMP_S = 200e-12
 SETTLE_TOLERANCE_V = 0.03
 
@@ -160,16 +167,74 @@ def verdict(ok):
 
 # bank decks
 
-def include_line():
-    return f".include {ROOT / 'circuits' / 'band_bank.sp'}"
+def include_line(schematic=None):
+    return f".include {schematic or SCHEMATIC}"
 
 
-def bit_deck(corner_name, bit):
+def quasi_static(text):
+    """The schematic with every rfmode=1 taken out, for the comparison row."""
+    if " rfmode=1" not in text:
+        raise MeasureError("the schematic has no device in the RF form")
+    return text.replace(" rfmode=1", "")
+
+
+def instance_text(text, name):
+    """One instance of the schematic with its continuation lines, on one line."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.split()[:1] == [name]:
+            words = line.split()
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            return words
+    raise MeasureError(f"no instance {name} in the schematic")
+
+
+def switch_line(text, drain, gate, source, bulk):
+    """The unit's switch, as drawn in the schematic, on the given nodes."""
+    words = instance_text(text, "xswitch")
+    if len(words) < 6 or "=" in "".join(words[1:6]):
+        raise MeasureError(f"xswitch is not a four-terminal instance: {' '.join(words)}")
+    return " ".join(["xswitch", drain, gate, source, bulk, *words[5:]])
+
+
+def ron_deck(corner_name, schematic_text):
+    """The switch alone, on at the corner's vctl, driven drain against source at 77 GHz."""
+    _, vctl = corner_levels(corner_name)
+    return "\n".join([
+        f"band_bank switch Ron, {corner_name}",
+        kitsim.header(corner_name),
+        "vd d 0 dc 0 ac 0.5",
+        "vs s 0 dc 0 ac 0.5 180",
+        f"vg g 0 {vctl}",
+        switch_line(schematic_text, "d", "g", "s", "0"),
+        ".control",
+        f"ac lin 1 {FREQ:g} {FREQ:g}",
+        "let y = -i(vd)",
+        "let yr = real(y)",
+        "let yi = imag(y)",
+        'echo "RESULT switch $&yr $&yi"',
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def on_resistance(y_real, y_imag):
+    """Series resistance of a drain-source admittance (ohm)."""
+    if y_real <= 0:
+        raise MeasureError(f"the switch admittance has no loss (Re Y = {y_real:g} S)")
+    return (1 / complex(y_real, y_imag)).real
+
+
+def bit_deck(corner_name, bit, schematic=None):
     """One bit alone (its driver and cells), switched off then on."""
     _, vctl = corner_levels(corner_name)
     cells = [f"{name} tp tn gate bias 0 band_cell" for name in CELLS[bit]]
     body = "\n".join([
-        include_line(),
+        include_line(schematic),
         f"vctl vctl 0 {vctl}",
         "vband band 0 0",
         "xdriver band gate bias vctl 0 band_driver",
@@ -179,10 +244,10 @@ def bit_deck(corner_name, bit):
     return ac_deck(corner_name, f"band_bank bit {bit}, {corner_name}", body, cases)
 
 
-def code_deck(corner_name):
+def code_deck(corner_name, schematic=None):
     _, vctl = corner_levels(corner_name)
     body = "\n".join([
-        include_line(),
+        include_line(schematic),
         f"vctl vctl 0 {vctl}",
         "vband2 band2 0 0",
         "vband1 band1 0 0",
@@ -296,9 +361,25 @@ def run_bits(corner_name):
     return table
 
 
-def run_codes(corner_name):
-    log = kitsim.run(code_deck(corner_name), BUILD / "bank" / f"{corner_name}_codes")
+def run_codes(corner_name, schematic=None, label="codes"):
+    log = kitsim.run(code_deck(corner_name, schematic), BUILD / "bank" / f"{corner_name}_{label}")
     return side_table(log, list(range(8)))
+
+
+def run_unit(corner_name):
+    """Ron, C and Q of one unit, in the RF form as drawn and in the quasi-static form."""
+    text = SCHEMATIC.read_text()
+    forms = {}
+    for form, variant in (("rf", text), ("quasi_static", quasi_static(text))):
+        folder = BUILD / "bank" / f"{corner_name}_unit_{form}"
+        folder.mkdir(parents=True, exist_ok=True)
+        schematic = folder / "band_bank.sp"
+        schematic.write_text(variant)
+        table = side_table(kitsim.run(bit_deck(corner_name, 0, schematic), folder), [0, 1])
+        log = kitsim.run(ron_deck(corner_name, variant), folder, name="ron")
+        ron = on_resistance(*results(log, "switch", 2)[0])
+        forms[form] = (ron, *table[1], *table[0])
+    return forms
 
 
 def run_current(corner_name):
@@ -336,83 +417,120 @@ def run_swing(corner_name):
 
 
 def run_settle(corner_name, code=5):
+    """Settling after the ramp (ps) and the lowest plate through it (V)."""
     folder = BUILD / "bank" / f"{corner_name}_settle"
     kitsim.run(settle_deck(corner_name, code, "settle.txt"), folder)
     data = read_named(folder / "settle.txt")
     time = data["time"]
     worst = 0.0
+    lowest = math.inf
     for cell in ("xcell0", "xcell1a", "xcell2a"):
         key = f"v(xbank.{cell}.platep)"
         if key not in data:
             raise MeasureError(f"{folder}/settle.txt has no column {key}")
         worst = max(worst, settle_time(time, data[key], SETTLE_TOLERANCE_V, RAMP_S))
-    return worst * 1e12
+        lowest = min(lowest, float(data[key].min()))
+    return worst * 1e12, lowest
 
 
 # report
 
-def report(bits, codes, swing, settle, current):
+def report(unit, bits, codes, swing, settle, current):
     lines = [
         "# band_bank block run",
         "",
-        f"The figures below come from the schematic (circuits/band_bank.sp with its estimated wire loads) and are written by `{COMMAND}`.",
+        "A unit of the bank is a 2.94 um cap_cmim on each side with a 27 um switch (six 4.5 um fingers) between the bottom plates and a clamp from each plate to ground. "
+        "A clear bit holds its plates at the bias level of its driver (about 0.7 V) through 7.8 kohm, and a set bit pulls them to ground.",
+        "",
+        "## Layout",
+        "",
+        "The seven units sit in rows 3.98 um apart under the tank rails, which run along y on TopMetal1, tp left of the axis and tn right, each 8 um wide with a gap of 1.64 um (the TopMetal1 spacing rule). "
+        "Each switch is drawn as two mirrored rfnmos halves of three fingers, one each side of the axis, and neighbouring rows share the halves' guard rings. "
+        "The caps alternate between an inner and an outer column under each rail, because a cap with its Metal5 is taller than the row pitch. "
+        "Each plate crosses the axis once on Metal4, and the switch strips stay on Metal1. "
+        "The clamps and bias resistors sit beside the halves in each row, and the drivers and tracks are to the left of the rows, so nothing of the bank is below the units.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| cell, x by y | {CELL_SIZE[0]:.2f} by {CELL_SIZE[1]:.2f} um |",
+        f"| rows carrying tp and tn, along y | {ROWS_HEIGHT:.2f} um |",
+        "| tp pin, TopMetal1, centre | x = -4.82 um, top edge |",
+        "| tn pin, TopMetal1, centre | x = 4.82 um, top edge |",
+        "| band0 to band2, vctl, gnd pins | Metal3, bottom edge, left of the rows |",
+        "",
+        f"The figures below are written by `{COMMAND}`. They come from the schematic (circuits/band_bank.sp), which has no wire loads now that the bank is drawn, "
+        "except the column of extracted codes, which comes from the netlist that `signoff extract signoff/band_bank.toml` writes.",
         "Each side is driven at 77 GHz against the other, with tp and tn at the corner's vdd, and C = Im(Y)/omega and Q = Im(Y)/Re(Y) are taken from the admittance of one side to the differential virtual ground.",
+        "",
+        "## Unit",
+        "",
+        f"One unit (bit 0 with its driver), in the kit's RF form as drawn and, for comparison, in the quasi-static form. Ron is Re(1/Y) of the switch alone, on at vctl and driven drain against source at 77 GHz. "
+        f"The plan asks about {UNIT_ON_FF:.0f} fF on and {UNIT_OFF_FF} fF off a side at tt, a ratio of about {UNIT_RATIO}, and Q on of at least {Q_MIN:.0f} at ss_hot.",
+        "",
+        "| Corner | Form | Ron (ohm) | C on (fF) | C off (fF) | Ratio | Q on | Q off | C on | Ratio | Q on |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner_name in ("tt", "ss_hot"):
+        for form, words in (("rf", "RF"), ("quasi_static", "quasi-static")):
+            ron, c_on, q_on, c_off, q_off = unit[corner_name][form]
+            ratio = c_on / c_off
+            on_ok = ratio_ok = q_ok = ""
+            if form == "rf" and corner_name == "tt":
+                on_ok = verdict(abs(c_on - UNIT_ON_FF) <= BUDGET_TOLERANCE * UNIT_ON_FF)
+                ratio_ok = verdict(ratio >= (1 - BUDGET_TOLERANCE) * UNIT_RATIO)
+            if form == "rf" and corner_name == "ss_hot":
+                q_ok = verdict(q_on >= Q_MIN)
+            lines.append(f"| {corner_name} | {words} | {ron:.1f} | {c_on:.2f} | {c_off:.2f} | {ratio:.2f} | {q_on:.1f} | {q_off:.1f} | {on_ok} | {ratio_ok} | {q_ok} |")
+    lines += [
         "",
         "## Bits",
         "",
-        "Each bit is simulated alone with its own driver. The budget per side is 6.2 fF a unit on and 3.1 fF a unit off at tt, and C is judged against it within 5 %. Q must be at least 8 at ss_hot.",
+        "Each bit is simulated alone with its own driver, in the RF form.",
         "",
-        "| Bit | Units | Corner | C on (fF) | C off (fF) | Step (fF) | Q on | Q off | Budget on / off (fF) | C on | C off | Q on |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Bit | Units | Corner | C on (fF) | C off (fF) | Step (fF) | Q on | Q off |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for corner_name in ("tt", "ss_hot"):
         for bit, units in BITS.items():
             c_off, q_off = bits[corner_name][bit][0]
             c_on, q_on = bits[corner_name][bit][1]
-            budget_on, budget_off = UNIT_ON_FF * units, UNIT_OFF_FF * units
-            if corner_name == "tt":
-                on_ok = verdict(abs(c_on - budget_on) <= BUDGET_TOLERANCE * budget_on)
-                off_ok = verdict(c_off <= (1 + BUDGET_TOLERANCE) * budget_off)
-                q_ok = ""
-            else:
-                on_ok = off_ok = ""
-                q_ok = verdict(q_on >= Q_MIN)
-            lines.append(
-                f"| {bit} | {units} | {corner_name} | {c_on:.2f} | {c_off:.2f} | {c_on - c_off:.2f} | "
-                f"{q_on:.1f} | {q_off:.1f} | {budget_on:.1f} / {budget_off:.1f} | {on_ok} | {off_ok} | {q_ok} |"
-            )
+            lines.append(f"| {bit} | {units} | {corner_name} | {c_on:.2f} | {c_off:.2f} | {c_on - c_off:.2f} | {q_on:.1f} | {q_off:.1f} |")
     lines += [
         "",
         "## Codes",
         "",
-        "The whole bank per band code, C per side and its Q, with the fixed offset cap of about 2.1 fF a side. The model and the tank budget take these figures.",
+        "The whole bank per band code, C per side and its Q. The model and the tank budget take these figures. "
+        "The extracted column adds the wiring of the drawn bank.",
         "",
-        "| Code | C tt (fF) | Q tt | C ss_hot (fF) | Q ss_hot |",
-        "|---|---|---|---|---|",
+        "| Code | C tt (fF) | Q tt | C ss_hot (fF) | Q ss_hot | C tt extracted (fF) | Q tt extracted |",
+        "|---|---|---|---|---|---|---|",
     ]
     for code in range(8):
         c_tt, q_tt = codes["tt"][code]
         c_ss, q_ss = codes["ss_hot"][code]
-        lines.append(f"| {code} | {c_tt:.2f} | {q_tt:.1f} | {c_ss:.2f} | {q_ss:.1f} |")
+        c_ex, q_ex = codes["extracted"][code]
+        lines.append(f"| {code} | {c_tt:.2f} | {q_tt:.1f} | {c_ss:.2f} | {q_ss:.1f} | {c_ex:.2f} | {q_ex:.1f} |")
     lines += [
         "",
         "## Supply current",
         "",
-        f"Every clear bit draws its plate dividers from vctl, so the current is largest at code 0. The power budget allows {DIVIDER_ALLOWANCE_UA / 1e3:.1f} mA for every bias divider of the core together (0.3 mA with iref, less the 0.2 mA of iref).",
+        "A clear bit draws from vctl only the current that flows through both followers of its bias node, so the current is largest at code 0. "
+        f"The power budget allows {DIVIDER_ALLOWANCE_UA / 1e3:.1f} mA for every bias divider of the core together (0.3 mA with iref, less the 0.2 mA of iref).",
         "",
         "| Corner | Code 0 (uA) | Code 7 (uA) | Allowance (uA) | |",
         "|---|---|---|---|---|",
     ]
     for corner_name, rows in current.items():
         lines.append(
-            f"| {corner_name} | {rows[0]:.0f} | {rows[7]:.2f} | {DIVIDER_ALLOWANCE_UA:.0f} | "
+            f"| {corner_name} | {rows[0]:.1f} | {rows[7]:.2f} | {DIVIDER_ALLOWANCE_UA:.0f} | "
             f"{verdict(rows[0] <= DIVIDER_ALLOWANCE_UA)} |"
         )
     lines += [
         "",
         "## Switch voltages",
         "",
-        f"The tank swings {SWING_V} V peak a side at 77 GHz for 20 cycles, and the last 10 are measured. Ripple is the largest deviation of a bit 2 plate (the drain of the largest switch) from its mean with every bit set.",
+        f"The tank swings {SWING_V} V peak a side at 77 GHz for 20 cycles, and the last 10 are measured. Ripple is the largest deviation of a bit 2 plate (the drain of the largest switch) from its mean with every bit set. "
+        "The oxide row of the drawn bank (bank_swing, every code and corner, through the ramp) is the sign-off figure, and these rows only explain it.",
         "",
         "| Figure | Corner | Value | Limit | |",
         "|---|---|---|---|---|",
@@ -423,24 +541,32 @@ def report(bits, codes, swing, settle, current):
         "",
         "## Plate settling",
         "",
-        f"vcc (at tp and tn), vctl and the band pins (through 1 kohm) ramp together in {RAMP_S*1e12:.0f} ps at code 5, so both plate states are present. The time is counted from the end of the ramp until the last plate stays within {SETTLE_TOLERANCE_V*1e3:.0f} mV of its final value.",
+        f"vcc (at tp and tn), vctl and the band pins (through 1 kohm) ramp together in {RAMP_S*1e12:.0f} ps at code 5, so both plate states are present. "
+        f"The time is counted from the end of the ramp until the last plate stays within {SETTLE_TOLERANCE_V*1e3:.0f} mV of its final value. The lowest plate is taken over the whole run.",
         "",
-        "| Corner | Settling (ps) | Target (ps) | |",
-        "|---|---|---|---|",
+        "| Corner | Settling (ps) | Target (ps) | | Lowest plate (V) | Limit (V) | |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for corner_name, value in settle.items():
-        lines.append(f"| {corner_name} | {value:.0f} | {SETTLE_MAX_PS:.0f} | {verdict(value <= SETTLE_MAX_PS)} |")
+    for corner_name, (value, lowest) in settle.items():
+        lines.append(
+            f"| {corner_name} | {value:.0f} | {SETTLE_MAX_PS:.0f} | {verdict(value <= SETTLE_MAX_PS)} | "
+            f"{lowest:.3f} | above {PLATE_FLOOR_V} | {verdict(lowest > PLATE_FLOOR_V)} |"
+        )
     lines.append("")
     return "\n".join(lines)
 
 
 def main():
+    unit = {corner_name: run_unit(corner_name) for corner_name in ("tt", "ss_hot")}
     bits = {corner_name: run_bits(corner_name) for corner_name in ("tt", "ss_hot")}
     codes = {corner_name: run_codes(corner_name) for corner_name in ("tt", "ss_hot")}
+    if not EXTRACTED.is_file():
+        raise MeasureError(f"no {EXTRACTED.relative_to(ROOT)}; run signoff extract signoff/band_bank.toml first")
+    codes["extracted"] = run_codes("tt", EXTRACTED, "codes_extracted")
     swing = run_swing("ff_cold")
     settle = {corner_name: run_settle(corner_name) for corner_name in ("tt", "ss_cold")}
     current = {corner_name: run_current(corner_name) for corner_name in ("tt", "ff_cold")}
-    text = report(bits, codes, swing, settle, current)
+    text = report(unit, bits, codes, swing, settle, current)
     target = ROOT / "doc" / "blocks" / "bank.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)

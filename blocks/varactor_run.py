@@ -1,313 +1,184 @@
 #!/usr/bin/env python3
-"""Block run of varactor_pair: C-V at 77 GHz per side at every corner, gate bias, oxide and settling."""
+"""Block run of varactor_pair: C and Q at 77 GHz over the tune range, the chosen device against its rivals."""
 
 import pathlib
 import re
 import sys
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from blocks.bank_run import (  # noqa: E402
-    BUILD, MeasureError, ac_deck, corner_levels, read_named, results, settle_time, side_table, verdict,
-)
+from blocks.bank_run import BUILD, MeasureError, ac_deck, side_table  # noqa: E402
 from tools import kitsim  # noqa: E402
 
 COMMAND = "python3 blocks/varactor_run.py"
 CIRCUIT = ROOT / "circuits" / "varactor_pair.sp"
+TABLE = ROOT / "doc" / "blocks" / "varactor.md"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-VTUNES = [round(0.1 * step, 1) for step in range(13)]
+STEPS = range(2, 11)
+VTUNE = {step: step / 10 for step in STEPS}
 
-# targets per side
-SIDE_MIN_FF = 3.7
-TOP_BUDGET_FF = 8.0
-RANGE_BUDGET_FF = 15.0
-BUDGET_TOLERANCE = 0.2
-OXIDE_BUDGET_V = 1.25
-OXIDE_LIMIT_V = 1.32
-INVERSION_MARGIN_V = 0.1
-SETTLE_MAX_PS = 300.0
+# vbias as the tail DAC sets it at tt, and where the svaricap's window sits best
+VBIAS_V = 0.09
+SVARICAP_VBIAS_V = 0.35
+SVARICAP_CELL = "sg13_hv_svaricap l=0.3u w=9.74u Nx=4"
 
-SWING_V = 0.29
-RAMP_S = 200e-12
-SETTLE_TOLERANCE_V = 0.03
-SHORT_LENGTH = "0.13u"
+# The first cut's pair: accumulation-mode sg13_lv_pmos of 1 um fingers, gates
+# at 0.96 vctl through 2 kohm, coupled by 9.6 um cap_cmim.
+FIRST_CUT = """.subckt varactor_pair tp tn vtune vbias gnd
+xcouplep tp gatep cap_cmim w=9.6u l=9.6u
+xcouplen tn gaten cap_cmim w=9.6u l=9.6u
+xvarp vtune gatep vtune vtune sg13_lv_pmos w=8u l=1u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+xvarn vtune gaten vtune vtune sg13_lv_pmos w=8u l=1u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+xbiasp vbias gatep gnd rppd w=0.5u l=3.6u
+xbiasn vbias gaten gnd rppd w=0.5u l=3.6u
+.ends varactor_pair
+"""
+FIRST_CUT_GATE = 0.96
 
 
-def label(vtune):
-    return int(round(vtune * 10))
+# variants
+
+def quasi_static(text):
+    return text.replace(" rfmode=1", "")
 
 
-def cv_deck(corner_name, circuit=CIRCUIT):
-    _, vctl = corner_levels(corner_name)
+def rf_mode(text):
+    return re.sub(r"(sg13_lv_pmos [^\n]*)", r"\1 rfmode=1", text)
+
+
+def svaricap(text):
+    """The chosen network with its pmos cells replaced by one svaricap across both gates."""
+    lines = [line for line in text.splitlines() if not re.match(r"xvar[pn]\d+ ", line)]
+    if len(lines) == len(text.splitlines()):
+        raise MeasureError(f"no varactor cells found in {CIRCUIT}")
+    at = next(index for index, line in enumerate(lines) if line.startswith("xcouplen"))
+    lines.insert(at + 1, f"xsvaricap gatep vtune gaten gnd {SVARICAP_CELL}")
+    return "\n".join(lines) + "\n"
+
+
+def variants():
+    chosen = CIRCUIT.read_text()
+    if " rfmode=1" not in chosen:
+        raise MeasureError(f"{CIRCUIT} has no device in the kit's RF form")
+    return {
+        "pmos inversion, RF form (chosen)": (chosen, VBIAS_V),
+        "pmos inversion, quasi-static": (quasi_static(chosen), VBIAS_V),
+        "svaricap, Nx=4": (svaricap(chosen), SVARICAP_VBIAS_V),
+        "first cut, RF form": (rf_mode(FIRST_CUT), None),
+        "first cut, quasi-static": (FIRST_CUT, None),
+    }
+
+
+def gate_level(corner_name, vbias):
+    if vbias is not None:
+        return vbias
+    return FIRST_CUT_GATE * float(kitsim.corners()[corner_name]["params"]["vctl"])
+
+
+def cv_deck(corner_name, path, vbias):
     body = "\n".join([
-        f".include {circuit}",
-        f"vctl vctl 0 {vctl}",
+        f".include {path}",
         "vtune vtune 0 0.6",
-        "xvar tp tn vtune vctl 0 varactor_pair",
+        f"vbias vbias 0 {gate_level(corner_name, vbias)}",
+        "xvar tp tn vtune vbias 0 varactor_pair",
     ])
-    cases = []
-    for vtune in VTUNES:
-        index = label(vtune)
-        before = [
-            f"alter vtune dc = {vtune}",
-            "op",
-            "let vgate = v(xvar.gatep)",
-            "let vth = @n.xvar.xvarp.nsg13_lv_pmos[vth]",
-            f'echo "RESULT bias {index} $&vgate $&vth"',
-            "destroy all",
-        ]
-        after = [
-            "let gain = mag(v(xvar.gatep))/0.5",
-            f'echo "RESULT gain {index} $&gain"',
-        ]
-        cases.append((index, before, after))
+    cases = [(step, [f"alter vtune dc = {VTUNE[step]}"]) for step in STEPS]
     return ac_deck(corner_name, f"varactor_pair C-V, {corner_name}", body, cases)
 
 
-def with_length(line):
-    line, count = re.subn(r"\bl=\S+", f"l={SHORT_LENGTH}", line)
-    if count != 1:
-        raise MeasureError(f"no finger length on {line!r}")
-    return line
-
-
-def with_rf_mode(line):
-    return line + " rfmode=1"
-
-
-# Variants of the drawn pair for comparison: the minimum finger length, and
-# the kit's RF form of the device, which adds gate, bulk and well resistance
-# and non-quasi-static charge.
-VARIANTS = {
-    "short": (f"fingers at {SHORT_LENGTH.replace('u', ' um')}", with_length),
-    "rf": ("kit RF model (rfmode=1)", with_rf_mode),
-}
-
-
-def variant_circuit(name):
-    """A copy of the pair with one change on each varactor instance line."""
-    _, change = VARIANTS[name]
-    lines = []
-    changed = 0
-    for line in CIRCUIT.read_text().splitlines():
-        if line.startswith("xvar"):
-            line = change(line)
-            changed += 1
-        lines.append(line)
-    if changed != 2:
-        raise MeasureError(f"expected two varactor instances in {CIRCUIT}, found {changed}")
-    folder = BUILD / "varactor"
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"varactor_pair_{name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def keyed(rows, fields):
-    table = {}
-    for row in rows:
-        table[int(row[0])] = row[1:] if fields > 2 else row[1]
-    return table
-
-
-def analyse(log):
-    """C, Q, gate bias, oxide and inversion figures of one corner's C-V log."""
-    labels = [label(vtune) for vtune in VTUNES]
-    sides = side_table(log, labels)
-    bias = keyed(results(log, "bias", 3), 3)
-    gain = keyed(results(log, "gain", 2), 2)
-    for index in labels:
-        if index not in bias or index not in gain:
-            raise MeasureError(f"no bias or gate gain at vtune {index / 10:.1f} V")
-    capacitance = {index: sides[index][0] for index in labels}
-    figures = {
-        "c": capacitance,
-        "q": {index: sides[index][1] for index in labels},
-        "lower": capacitance[2] - capacitance[6],
-        "upper": capacitance[6] - capacitance[10],
-        "vgate": bias[6][0],
-        "vgate_low": bias[2][0],
-    }
-
-    # oxide over the tune range at peak gate swing
-    worst = 0.0
-    for index in range(2, 11):
-        swing = SWING_V * gain[index]
-        across = bias[index][0] - index / 10
-        worst = max(worst, abs(across + swing), abs(across - swing))
-    figures["oxide"] = worst
-
-    # inversion edge at vtune 1.0 V (PSP gives the pmos threshold as a positive number)
-    swing = SWING_V * gain[10]
-    figures["gate_well_min"] = bias[10][0] - 1.0 - swing
-    figures["inversion_floor"] = -bias[10][1] + INVERSION_MARGIN_V
-    figures["gate_swing"] = max(SWING_V * gain[index] for index in range(2, 11))
-    return figures
-
-
-def settle_deck(corner_name, data_name, vtune=0.2):
-    vdd, vctl = corner_levels(corner_name)
-    ramp = f"{RAMP_S:g}"
+def transient_deck(corner_name, path, vbias):
+    """20 ps of the pair driven at 77 GHz, to see whether the model runs in a transient here."""
+    vdd = float(kitsim.corners()[corner_name]["vdd"])
     return "\n".join([
-        f"varactor_pair settling, {corner_name}",
+        f"varactor_pair transient, {corner_name}",
         kitsim.header(corner_name),
-        f".include {CIRCUIT}",
-        f"vtp tp 0 pwl(0 0 {ramp} {vdd})",
-        f"vtn tn 0 pwl(0 0 {ramp} {vdd})",
-        f"vctl vctl 0 pwl(0 0 {ramp} {vctl})",
-        f"vsource source 0 {vtune}",
-        "rtune source vtune 1k",
-        "xvar tp tn vtune vctl 0 varactor_pair",
-        ".options method=gear reltol=1e-4",
-        ".save v(xvar.gatep) v(vtune)",
-        ".tran 0.5p 5n",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data_name} v(xvar.gatep) v(vtune)",
-        ".endc",
-        ".end",
-        "",
+        f".include {path}",
+        f"vtp tp 0 dc {vdd} sin({vdd} 0.3 77g)",
+        f"vtn tn 0 dc {vdd} sin({vdd} -0.3 77g)",
+        "vtune vtune 0 0.6",
+        f"vbias vbias 0 {gate_level(corner_name, vbias)}",
+        "xvar tp tn vtune vbias 0 varactor_pair",
+        ".options reltol=1e-3 method=gear",
+        ".control", "tran 0.1p 20p", ".endc", ".end", "",
     ])
 
 
-def run_cv(corner_name, circuit=CIRCUIT, tag=""):
-    folder = BUILD / "varactor" / f"{corner_name}{tag}"
-    log = kitsim.run(cv_deck(corner_name, circuit), folder)
-    return analyse(log)
+# figures
 
-
-def run_settle(corner_name, final):
-    folder = BUILD / "varactor" / f"{corner_name}_settle"
-    kitsim.run(settle_deck(corner_name, "settle.txt"), folder)
-    data = read_named(folder / "settle.txt")
-    for key in ("time", "v(xvar.gatep)", "v(vtune)"):
-        if key not in data:
-            raise MeasureError(f"{folder}/settle.txt has no column {key}")
-    time, gate, well = data["time"], data["v(xvar.gatep)"], data["v(vtune)"]
+def analyse(log):
+    """C (fF), Q and the two halves of the tune range from one C-V log."""
+    table = side_table(log, list(STEPS))
+    capacitance = {step: table[step][0] for step in STEPS}
+    lower = abs(capacitance[6] - capacitance[2])
+    upper = abs(capacitance[10] - capacitance[6])
     return {
-        "settle_ps": 1e12 * settle_time(time, gate, SETTLE_TOLERANCE_V, RAMP_S, final),
-        "peak_v": float(np.max(gate - well)),
+        "c": capacitance,
+        "q_min": min(table[step][1] for step in STEPS),
+        "lower": lower,
+        "upper": upper,
+        "weaker": min(lower, upper),
+        "ratio": max(capacitance.values()) / min(capacitance.values()),
+        "sense": "falls" if capacitance[10] > capacitance[2] else "rises",
     }
 
 
-def report(cv, variants, settle):
+def run_variant(name, text, vbias):
+    folder = BUILD / "varactor" / re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "varactor_pair.sp"
+    path.write_text(text)
+    rows = {}
+    for corner in CORNERS:
+        log = kitsim.run(cv_deck(corner, path, vbias), folder / corner, name="cv")
+        figures = analyse(log)
+        try:
+            kitsim.run(transient_deck(corner, path, vbias), folder / corner, name="transient")
+            figures["transient"] = "runs"
+        except kitsim.SimError as error:
+            log = (folder / corner / "transient.log").read_text(errors="replace")
+            reason = [line for line in log.splitlines() if "too small" in line] or [str(error)]
+            figures["transient"] = "fails: " + reason[0].replace("doAnalyses: ", "").strip()[:110]
+        rows[corner] = figures
+    return rows
+
+
+def report(results):
     lines = [
-        "# varactor_pair block run",
+        "# Varactor pair",
         "",
-        f"The figures below come from the schematic (circuits/varactor_pair.sp with its estimated wire loads) and are written by `{COMMAND}`.",
-        "Each side is driven at 77 GHz against the other, with tp and tn at the corner's vdd, and C = Im(Y)/omega is the capacitance of one side to the differential virtual ground, through its coupling cap.",
+        f"Generated by `{COMMAND}` (`make blocks`) from the schematic. Each row is an AC run at",
+        "77 GHz of the pair alone, driven differentially from tp and tn, with C and Q a side to",
+        "the virtual ground. The halves are C(0.6 V) - C(0.2 V) and C(1.0 V) - C(0.6 V), and the",
+        "weaker one sets how large a bank step a band can cover. The transient column says",
+        "whether 20 ps of the pair at 77 GHz run in ngspice at that corner.",
         "",
-        "## Tuning",
-        "",
-        f"Each half of the tune range must move at least {SIDE_MIN_FF} fF a side (1.2 band steps) at every corner. The budget at tt is about {TOP_BUDGET_FF:.0f} fF at vtune 1.0 V and {RANGE_BUDGET_FF:.0f} fF more at 0.2 V, judged within {BUDGET_TOLERANCE * 100:.0f} %.",
-        "",
-        "| Corner | C(0.2) (fF) | C(0.6) (fF) | C(1.0) (fF) | C(0.2) - C(0.6) | C(0.6) - C(1.0) | Weaker side | Q at 0.2 / 0.6 / 1.0 V |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Variant | Corner | C at 0.2 V (fF) | at 0.6 V | at 1.0 V | Ratio | Weaker half (fF) | Q min | Frequency with vtune | Transient |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for corner_name in CORNERS:
-        figures = cv[corner_name]
-        c, q = figures["c"], figures["q"]
-        weaker = min(figures["lower"], figures["upper"])
-        lines.append(
-            f"| {corner_name} | {c[2]:.2f} | {c[6]:.2f} | {c[10]:.2f} | {figures['lower']:.2f} | "
-            f"{figures['upper']:.2f} | {verdict(weaker >= SIDE_MIN_FF)} | {q[2]:.0f} / {q[6]:.0f} / {q[10]:.0f} |"
-        )
-    tt = cv["tt"]["c"]
-    top_ok = abs(tt[10] - TOP_BUDGET_FF) <= BUDGET_TOLERANCE * TOP_BUDGET_FF
-    range_ok = abs(tt[2] - tt[10] - RANGE_BUDGET_FF) <= BUDGET_TOLERANCE * RANGE_BUDGET_FF
-    lines += [
-        "",
-        "| Budget at tt | Value (fF) | Budget (fF) | |",
-        "|---|---|---|---|",
-        f"| C(1.0) | {tt[10]:.2f} | {TOP_BUDGET_FF:.0f} | {verdict(top_ok)} |",
-        f"| C(0.2) - C(1.0) | {tt[2] - tt[10]:.2f} | {RANGE_BUDGET_FF:.0f} | {verdict(range_ok)} |",
-        "",
-        "## C-V",
-        "",
-        "C per side in fF against vtune. Frequency rises with vtune, so C must fall across 0.2 to 1.0 V.",
-        "",
-        "| vtune (V) | " + " | ".join(CORNERS) + " |",
-        "|---|" + "---|" * len(CORNERS),
-    ]
-    for vtune in VTUNES:
-        index = label(vtune)
-        lines.append(f"| {vtune:.1f} | " + " | ".join(f"{cv[name]['c'][index]:.2f}" for name in CORNERS) + " |")
-    lines += [
-        "",
-        "## Gate bias and oxide",
-        "",
-        f"The oxide figure is the largest gate to well voltage over vtune 0.2 to 1.0 V with the gate swinging as the tank does at {SWING_V} V peak a side (the gate swing is the tank swing times the AC gain from tp to the gate). Its budget is {OXIDE_BUDGET_V} V, inside the {OXIDE_LIMIT_V} V limit of the specification. At vtune 1.0 V the gate must stay {INVERSION_MARGIN_V} V above the inversion threshold at the bottom of its swing.",
-        "",
-        "| Corner | Gate bias (V) | Gate swing (V) | Oxide (V) | | Lowest gate to well (V) | Floor (V) | |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    for corner_name in CORNERS:
-        figures = cv[corner_name]
-        lines.append(
-            f"| {corner_name} | {figures['vgate']:.3f} | {figures['gate_swing']:.3f} | {figures['oxide']:.3f} | "
-            f"{verdict(figures['oxide'] <= OXIDE_BUDGET_V)} | {figures['gate_well_min']:.3f} | "
-            f"{figures['inversion_floor']:.3f} | {verdict(figures['gate_well_min'] >= figures['inversion_floor'])} |"
-        )
-    lines += [
-        "",
-        "## Gate settling",
-        "",
-        f"vcc (at tp and tn) and vctl ramp together in {RAMP_S * 1e12:.0f} ps with vtune held at 0.2 V through 1 kohm. The time is counted from the end of the ramp until the gate stays within {SETTLE_TOLERANCE_V * 1e3:.0f} mV of its operating point at vtune 0.2 V. The peak is the largest gate to well voltage during the ramp, when the coupling caps lift the gates.",
-        "",
-        "| Corner | Settling (ps) | Target (ps) | | Peak gate to well (V) | Limit (V) | |",
-        "|---|---|---|---|---|---|---|",
-    ]
-    for corner_name, figures in settle.items():
-        lines.append(
-            f"| {corner_name} | {figures['settle_ps']:.0f} | {SETTLE_MAX_PS:.0f} | {verdict(figures['settle_ps'] <= SETTLE_MAX_PS)} | "
-            f"{figures['peak_v']:.3f} | {OXIDE_LIMIT_V} | {verdict(figures['peak_v'] <= OXIDE_LIMIT_V)} |"
-        )
-    lines += [
-        "",
-        "## Variants",
-        "",
-        "The same pair with one change and every size kept, to show why the fingers are not at minimum length and how far the figures above depend on the kit's default (quasi-static) MOS model.",
-        "",
-        "| Variant | Corner | C(0.2) (fF) | C(0.6) (fF) | C(1.0) (fF) | C(0.2) - C(0.6) | C(0.6) - C(1.0) | Q at 0.6 V | Weaker side |",
-        "|---|---|---|---|---|---|---|---|---|",
-    ]
-    for (name, corner_name), figures in variants.items():
-        c = figures["c"]
-        weaker = min(figures["lower"], figures["upper"])
-        lines.append(
-            f"| {VARIANTS[name][0]} | {corner_name} | {c[2]:.2f} | {c[6]:.2f} | {c[10]:.2f} | {figures['lower']:.2f} | "
-            f"{figures['upper']:.2f} | {figures['q'][6]:.1f} | {verdict(weaker >= SIDE_MIN_FF)} |"
-        )
+    for name, rows in results.items():
+        for corner, figures in rows.items():
+            c = figures["c"]
+            lines.append(
+                f"| {name} | {corner} | {c[2]:.1f} | {c[6]:.1f} | {c[10]:.1f} | {figures['ratio']:.3f} "
+                f"| {figures['weaker']:.2f} | {figures['q_min']:.1f} | {figures['sense']} | {figures['transient']} |")
     lines.append("")
     return "\n".join(lines)
 
 
 def main():
-    cv = {corner_name: run_cv(corner_name) for corner_name in CORNERS}
-    variants = {}
-    for name in VARIANTS:
-        path = variant_circuit(name)
-        for corner_name in ("tt", "ss_cold"):
-            variants[name, corner_name] = run_cv(corner_name, path, f"_{name}")
-    settle = {corner_name: run_settle(corner_name, cv[corner_name]["vgate_low"]) for corner_name in ("tt", "ss_cold")}
-    text = report(cv, variants, settle)
-    target = ROOT / "doc" / "blocks" / "varactor.md"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text)
+    try:
+        results = {name: run_variant(name, text, vbias) for name, (text, vbias) in variants().items()}
+    except (kitsim.SimError, MeasureError) as error:
+        print(f"varactor_run: {error}", file=sys.stderr)
+        return 1
+    text = report(results)
+    TABLE.parent.mkdir(parents=True, exist_ok=True)
+    TABLE.write_text(text)
     print(text)
-    print(f"wrote {target.relative_to(ROOT)}, {text.count('**miss**')} misses")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, kitsim.SimError) as error:
-        print(f"varactor_run: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

@@ -1,6 +1,6 @@
 * tail_dac: 2-bit npn13G2 tail-current mirror DAC from the reference current
 
-.subckt tail_dac out iref tail1 tail0 vctl gnd
+.subckt tail_dac out vbias iref tail1 tail0 vcc vctl gnd
 
 * reference diode
 * Nx=1 at 200 uA keeps the iref node to 15 unit emitters in all (start-up)
@@ -13,17 +13,17 @@ xrref eref gnd gnd rppd w=2u l=4.36u
 
 * base leg, always on: 8 emitters, 2.4 mA
 xqb1 out iref eb1 gnd npn13G2 Nx=4
-xrb1 eb1 gnd gnd rppd w=4u l=1.06u
+xrb1 eb1 gnd gnd rppd w=8.4u l=1.06u
 xqb2 out iref eb2 gnd npn13G2 Nx=4
-xrb2 eb2 gnd gnd rppd w=4u l=1.06u
+xrb2 eb2 gnd gnd rppd w=8.4u l=1.06u
 
 * bit 0 leg: 2 emitters, 0.6 mA
 xq0 out base0 e0 gnd npn13G2 Nx=2
-xr0 e0 gnd gnd rppd w=2u l=1.06u
+xr0 e0 gnd gnd rppd w=4.2u l=1.06u
 
 * bit 1 leg: 4 emitters, 1.2 mA
 xq1 out base1 e1 gnd npn13G2 Nx=4
-xr1 e1 gnd gnd rppd w=4u l=1.06u
+xr1 e1 gnd gnd rppd w=8.4u l=1.06u
 
 * base-line switches
 * the base line sits near 1 V, too high for an nmos pass device on vctl,
@@ -38,8 +38,22 @@ xinv1p tail1b tail1 vctl vctl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 xpass1 base1 tail1b iref vctl sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xclamp1 base1 tail1b gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire load, removed once the DAC is drawn
-cwire_out out gnd 4f
-cwire_iref iref gnd 3f
+* varactor reference
+* A part of iref, mirrored up to vcc and back down into a resistor, sets vbias
+* near 90 mV. There the weaker half of the varactor's C-V is the same at
+* ss_cold and ff_cold, where the pmos threshold sits at its two ends. It is a
+* current times a kit resistor, so vcc and vctl do not move it.
+xqbias pbias iref ebias gnd npn13G2 Nx=1
+* 3.1 kohm takes the reference's 120 mV plus Vt ln(4) at 50 uA
+xrbias ebias gnd gnd rppd w=1u l=11.5u
+* The mirror is thin oxide, because a thick-oxide diode needed 1.3 V at ss_hot
+* and put the bias leg deep into saturation. The gate sits 0.6 to 0.8 V under
+* vcc, so no oxide sees more than about 1 V, and 1 um length keeps the output
+* current steady against vcc.
+xpdiode pbias pbias vcc vcc sg13_lv_pmos w=10u l=1u ng=2
++ as=1.7p ad=1.7p ps=12.68u pd=12.68u
+xpmirror vbias pbias vcc vcc sg13_lv_pmos w=10u l=1u ng=2
++ as=1.7p ad=1.7p ps=12.68u pd=12.68u
+xrvbias vbias gnd gnd rppd w=1u l=6.9u
 
 .ends tail_dac

@@ -1,35 +1,61 @@
-* varactor_pair: sg13_lv_pmos tuning varactors of the baobab-tank VCO
+* varactor_pair: sg13_lv_pmos inversion-mode tuning pair of the baobab-tank VCO
 
-.subckt varactor_pair tp tn vtune vctl gnd
+.subckt varactor_pair tp tn vtune vbias gnd
+
 * coupling caps
-xcouplep tp gatep cap_cmim w=9.6u l=9.6u
-xcouplen tn gaten cap_cmim w=9.6u l=9.6u
+* About ten times the varactor's largest capacitance, so the tank keeps most
+* of the device's ratio.
+xcouplep tp gatep cap_cmim w=48u l=12u
+xcouplen tn gaten cap_cmim w=48u l=12u
 
 * varactors
-* Source, drain and n-well sit on vtune, so the device only sees its gate to
-* well voltage and stays in depletion below the flat band (+0.89 V). We use
-* 1 um fingers, not the minimum length. At 0.13 um the overlap and fringe
-* capacitance hide the depletion change between vtune 0.6 and 1.0 V, which
-* came out under 0.3 fF at any width. The width and the coupling caps are set
-* by that weaker half, which is 3.8 fF a side at ss_cold, the worst corner.
-xvarp vtune gatep vtune vtune sg13_lv_pmos w=8u l=1u ng=8
-+ as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xvarn vtune gaten vtune vtune sg13_lv_pmos w=8u l=1u ng=8
-+ as=1.82p ad=1.52p ps=13.64u pd=11.04u
+* Source, drain and n-well sit on vtune and the gate near ground, so vtune
+* takes the channel from depletion (0.2 V) into strong inversion (1.0 V) and
+* the frequency falls as vtune rises. In the kit's RF form a cell of three
+* 1 um fingers keeps a Q near 8 at 77 GHz, where one cell of many fingers
+* falls to 2. The 12 cells a side are set by the weaker half of the C-V,
+* about 0.38 fF a cell at ff_cold and ss_cold, against the bank step, and by
+* the tank's Rp, which more cells pull below what starts the pair at ss_hot.
+xvarp1 vtune gatep vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarn1 vtune gaten vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarp2 vtune gatep vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarn2 vtune gaten vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarp3 vtune gatep vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarn3 vtune gaten vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarp4 vtune gatep vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarn4 vtune gaten vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarp5 vtune gatep vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarn5 vtune gaten vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarp6 vtune gatep vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarn6 vtune gaten vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarp7 vtune gatep vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarn7 vtune gaten vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarp8 vtune gatep vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarn8 vtune gaten vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarp9 vtune gatep vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarn9 vtune gaten vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarp10 vtune gatep vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarn10 vtune gaten vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarp11 vtune gatep vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarn11 vtune gaten vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarp12 vtune gatep vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
+xvarn12 vtune gaten vtune vtune sg13_lv_pmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u rfmode=1
 
 * gate bias
-* The divider puts the gates at 0.96 vctl. Higher would push the oxide past
-* 1.25 V at ff_cold and vtune 0.2 V, and lower would move the weaker half of
-* the C-V (vtune 0.6 to 1.0 V) further into the flat part of depletion.
-xdivtop vctl vgate gnd rppd w=0.5u l=1.8u
-xdivbottom vgate gnd gnd rppd w=0.5u l=46u
-* 2 kohm on each gate keeps Q above 25 over the tune range. Less would speed
-* the gates up after the supply ramp, at the cost of Q.
-xbiasp vgate gatep gnd rppd w=0.5u l=3.6u
-xbiasn vgate gaten gnd rppd w=0.5u l=3.6u
+* 2 kohm keeps the resistor's share of Q near 80 and lets the gate come back
+* from the clamp level within about 2 ns of the supply ramp.
+xbiasp vbias gatep gnd rppd w=0.5u l=3.85u
+xbiasn vbias gaten gnd rppd w=0.5u l=3.85u
 
-cwiregp gatep gnd 1f $ wire load
-cwiregn gaten gnd 1f $ wire load
-cwiretp tp gnd 0.3f $ wire load
-cwiretn tn gnd 0.3f $ wire load
+* gate clamps
+* The supply ramp lifts each gate through its coupling cap by up to 1.6 V.
+* A diode-connected npn13G2 holds it to one Vbe above ground and stays off at
+* full swing. The kit's dpantenna was tried first and did not clamp, because
+* its model carries about 290 kohm of series resistance at this size.
+xclampp gatep gatep gnd gnd npn13G2 Nx=1
+xclampn gaten gaten gnd gnd npn13G2 Nx=1
+
+* reference filter
+xfilter vbias gnd cap_cmim w=10u l=10u
+
 .ends varactor_pair

@@ -2,11 +2,21 @@
 
 .subckt vco_buffer tp tn outp outn vccbuf gnd
 
+* input coupling
+* The bases are AC-coupled and biased from vccbuf, so that vcc and vccbuf can
+* sit at opposite ends of their range without forward-biasing the followers'
+* base-collector junctions. 200 fF is about eighteen times the input capacitance.
+xcinp tp bp cap_cmim w=11.5u l=11.5u
+xcinn tn bn cap_cmim w=11.5u l=11.5u
+* 3 kohm drops about 40 mV of base current and loads the tank far less than Rp
+xrbasep vccbuf bp gnd rppd w=0.5u l=5.8u
+xrbasen vccbuf bn gnd rppd w=0.5u l=5.8u
+
 * followers
 * Nx=4 carries 7 mA at 1.75 mA an emitter, under the knee current, with
 * about 11 fF of input capacitance once bootstrapped
-xqfp vccbuf tp ep gnd npn13G2 Nx=4
-xqfn vccbuf tn en gnd npn13G2 Nx=4
+xqfp vccbuf bp ep gnd npn13G2 Nx=4
+xqfn vccbuf bn en gnd npn13G2 Nx=4
 
 * own sink bias
 * the sinks mirror their own diode on vccbuf, not iref, so that the tail

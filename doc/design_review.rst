@@ -94,3 +94,133 @@ says where that run is not built yet.
        samples.
      - CI wall time, recorded in the README with the CPU time of one point of
        each bench.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was then read with its sign-off logs and short single-point
+runs of its own decks, and the kit's varactor and switch devices were measured
+alone at 77 GHz in both of the kit's MOS forms. Two more cases came from a
+second reading of the plan (the tank wiring and the search's pacing). The
+fixes below are in the circuit, except where the last column says a part is
+not built yet or a row is still open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - The varactor gate sat at 0.96 vctl, so vctl tuned the oscillator at
+       about -16.7 GHz/V and a legal vctl cost 1.85 GHz of coverage.
+     - serious
+     - vbias is a 50 uA part of iref, mirrored and sent into a 1.8 kohm rppd
+       (about 90 mV), and filtered by a cap_cmim. vctl drives switches only.
+     - Rows coverage_supplies and output_power_supplies (edges bench, every
+       supply at both ends). The noise bench is not built yet.
+   * - DR-10
+     - With the buffer's bases on the tank (at vcc), vcc at 1.89 V and vccbuf
+       at 1.71 V forward-bias the followers' base-collector junctions.
+     - serious
+     - The bases are AC-coupled by 200 fF and biased from vccbuf through
+       3 kohm.
+     - Rows coverage_supplies and output_power_supplies.
+   * - DR-11
+     - Each tail code step moves the frequency by 0.6 to 1.0 GHz.
+     - serious
+     - Code 2 is the operating code and the rows hold there.
+     - The make target of the tuning bench at every tail code is not built
+       yet (listed as pending).
+   * - DR-12
+     - During start-up the coupling caps lift the varactor gate to 1.33 V
+       across the oxide, which a settled stress run never sees.
+     - moderate
+     - The stress bench starts from the 200 ps ramp and takes the oxide over
+       the whole record. Each varactor gate has an npn13G2 diode clamp to
+       ground (the kit's dpantenna did not clamp).
+     - Rows oxide and varactor_oxide.
+   * - DR-13
+     - A band found at 27 C drifts by 22 to 30 MHz/K and misses 79.5 GHz at
+       125 C.
+     - serious for the system
+     - The search runs at the operating temperature. The drift run and the
+       datasheet's temperature window are not built yet.
+     - Listed as pending.
+   * - DR-14
+     - The tank wiring between the line and the drawn cells is in no budget,
+       and RC extraction gives it no inductance.
+     - serious
+     - A fixed floorplan (line, bank, pair, varactor, buffer) and the rails
+       written by the line module as ``tank_bus`` from their widths and
+       lengths, in every simulation of the core.
+     - Every row of the core, through ``build/tank_bus.sp``. Line module
+       tests of the rail impedance and the chain order.
+   * - DR-15
+     - A free-running clock and a slow tester let the search decide all three
+       bits on a stale compare.
+     - serious
+     - A cmp_valid input. The search is not built yet.
+     - The logic bench with a delayed compare, not built yet (pending).
+   * - DR-16
+     - In the kit's RF form the first cut's accumulation varactor tunes the
+       wrong way with Q near 4.
+     - serious
+     - Every MOS on the tank runs in the RF form and is drawn as an RF cell.
+       The varactor is sg13_lv_pmos in inversion, 12 cells a side of three
+       1 um fingers. The kit's svaricap tunes in AC but its transient fails
+       above about 85 C, so it can't serve at ss_hot.
+     - The varactor block run (doc/blocks/varactor.md) keeps the chosen
+       device, its quasi-static form, the svaricap and the first cut as rows.
+   * - DR-17
+     - With mismatch at ff_cold the first circuit's coverage falls to
+       -241 MHz.
+     - serious
+     - Coverage is run with four mismatch samples at ss_hot and ff_cold.
+     - Row coverage_mismatch.
+   * - DR-18
+     - The tank line paired 76 ohm with an effective permittivity of 9, which
+       the paper's line does not support.
+     - minor
+     - eps_eff 14, which gives the paper's 107 pH at 80 GHz for 98.4 um.
+     - Line module test ``test_paper_line_at_eps_14``.
+   * - DR-19
+     - vbias one Vbe up (0.9 V) puts both candidate varactors outside their
+       tuning window.
+     - serious
+     - vbias is a current into a resistor, about 90 mV, never through a
+       diode.
+     - The varactor block run and every row of the core.
+   * - DR-20
+     - A cmp_valid held high across a code change lets a stale compare
+       decide the next bits.
+     - serious
+     - Each decision waits for a rising edge of cmp_valid after its code.
+       Not built yet.
+     - The logic bench, not built yet (pending).
+   * - DR-21
+     - The swing follows the tail current, and a smaller Leq and an
+       AC-coupled buffer cost about 4 dB of output power.
+     - serious
+     - The tail legs run about 5 mA at code 2 and the pair is Nx=3. The
+       swing is still short at ss_hot.
+     - Rows output_power and output_power_supplies.
+   * - DR-22
+     - Through its coupling cap a varactor loses ratio, and a gate resistor
+       large enough for Q settles slowly after the ramp lifts the gate by
+       1.58 V.
+     - serious
+     - Coupling caps of about ten times the varactor, 2 kohm gate resistors
+       and npn13G2 diode clamps.
+     - Rows coverage, oxide and startup, and varactor_oxide.
+   * - DR-23
+     - The full tuning table at eight supply combinations and four corners
+       is about 48 minutes of CI.
+     - moderate
+     - The supply combinations run the short edges bench (band 0 at both tune
+       ends and band 7 at every tune).
+     - CI wall time, recorded in the README. Rows coverage_supplies and
+       output_power_supplies.

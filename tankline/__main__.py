@@ -3,7 +3,7 @@ import shlex
 import sys
 
 from .closed_form import LineError, check_positive
-from .design import BUFFER_STUBS, TankLine, tank_summary
+from .design import BUFFER_STUBS, TankBus, TankLine, tank_summary
 from .spice import generated_banner, subcircuit, write_text
 
 
@@ -30,6 +30,32 @@ def tank_text(arguments, command):
     ]
     lines = [generated_banner(command), *[f"* {note}" for note in notes], ""]
     lines += subcircuit(ladder, "tank_line")
+    return "\n".join(lines) + "\n"
+
+
+def bus_text(arguments, command):
+    fit = check_positive("fit frequency", arguments.fit_ghz, " GHz") * 1e9
+    bus = TankBus()
+    ladders = bus.ladders(fit)
+    lengths = ", ".join(f"{tap} {length * 1e6:g} um" for tap, length in bus.segments)
+    lines = [
+        generated_banner(command),
+        f"* Tank rails, {bus.width * 1e6:g} um strips {bus.gap * 1e6:g} um apart, Zc {bus.zc():.1f} ohm, "
+        f"eps_eff {bus.eps_eff:g}, loss as the tank line.",
+        f"* Rail before each tap, from the line's open end: {lengths}.",
+        "",
+    ]
+    for tap, ladder in ladders:
+        lines += subcircuit(ladder, f"tank_bus_{tap}")
+        lines.append("")
+    # vco_top wires the taps by name, so the port order stays fixed whatever the floorplan order
+    ports = ["line_p", "line_n"] + [f"{tap}_{side}" for tap in TankBus.PORTS for side in ("p", "n")]
+    lines.append(f".subckt tank_bus {' '.join(ports)}")
+    near = ("line_p", "line_n")
+    for tap in bus.taps():
+        lines.append(f"x{tap} {near[0]} {near[1]} {tap}_p {tap}_n tank_bus_{tap}")
+        near = (f"{tap}_p", f"{tap}_n")
+    lines.append(".ends tank_bus")
     return "\n".join(lines) + "\n"
 
 
@@ -77,6 +103,10 @@ def main(argv=None):
     stubs.add_argument("output")
     stubs.add_argument("--fit-ghz", type=float, default=77.0)
 
+    bus = commands.add_parser("bus", help="write .subckt tank_bus, the rails from the line to each block")
+    bus.add_argument("output")
+    bus.add_argument("--fit-ghz", type=float, default=77.0)
+
     table = commands.add_parser("table", help="print Leq and Q of the tank line as a Markdown table")
     table.add_argument("ghz", nargs="*", type=float, default=[73.8, 77.0, 79.5, 85.6])
 
@@ -86,7 +116,7 @@ def main(argv=None):
         if arguments.command == "table":
             print(table_text(arguments), end="")
             return 0
-        build = tank_text if arguments.command == "tank" else stubs_text
+        build = {"tank": tank_text, "bus": bus_text, "stubs": stubs_text}[arguments.command]
         text = build(arguments, command)
         write_text(arguments.output, text)
     except (LineError, OSError) as error:

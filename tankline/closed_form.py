@@ -143,3 +143,26 @@ def loss_scale_for_q(eps_eff, length, target, frequency, loss, low=1e-3, high=1e
         if high / low < 1.0 + 1e-12:
             break
     return math.sqrt(low * high)
+
+
+def elliptic_k(modulus):
+    """Complete elliptic integral of the first kind K(k), by the arithmetic-geometric mean."""
+    if not 0.0 < modulus < 1.0:
+        raise LineError(f"elliptic modulus must lie strictly between 0 and 1, got {modulus!r}")
+    a, b = 1.0, math.sqrt(1.0 - modulus * modulus)
+    for _ in range(60):
+        a, b = (a + b) / 2.0, math.sqrt(a * b)
+        if abs(a - b) < 1e-15 * a:
+            break
+    return math.pi / (2.0 * a)
+
+
+def cps_impedance(width, gap, eps_eff):
+    """Zc of a coplanar stripline of two strips of width W a gap S apart, by conformal
+    mapping: Zc = (120 pi / sqrt(eps_eff)) K(k) / K(k'), with k = S / (S + 2 W)."""
+    width = check_positive("strip width", width, " m")
+    gap = check_positive("gap", gap, " m")
+    eps_eff = check_positive("eps_eff", eps_eff)
+    modulus = gap / (gap + 2.0 * width)
+    complement = math.sqrt(1.0 - modulus * modulus)
+    return 120.0 * math.pi / math.sqrt(eps_eff) * elliptic_k(modulus) / elliptic_k(complement)

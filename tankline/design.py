@@ -4,20 +4,21 @@ import math
 from dataclasses import dataclass, field
 
 from . import closed_form
-from .closed_form import PAPER_LOSS, Loss, check_positive
+from .closed_form import PAPER_LOSS, LineError, Loss, check_positive, cps_impedance
 from .ladder import BALANCED, SHORT, SINGLE, THROUGH, line_ladder
 
 FIT_FREQUENCY = 77e9
 
 
-# Zc is the S-CPS of "Design of a 77-GHz LC-VCO With a Slow-Wave Coplanar
-# Stripline-Based Inductor", Section III.B. Length and loss scale are solved from
-# the Leq and Q targets below unless a length is given.
+# Zc and eps_eff are the S-CPS of "Design of a 77-GHz LC-VCO With a Slow-Wave
+# Coplanar Stripline-Based Inductor", Section III.C: 76 ohm, and 14 from its 107 pH
+# at 80 GHz for 98.4 um. Length and loss scale are solved from the Leq and Q
+# targets below unless a length is given.
 @dataclass(frozen=True)
 class TankLine:
     zc: float = 76.0
-    eps_eff: float = 9.0
-    leq_target: float = 69.7e-12
+    eps_eff: float = 14.0
+    leq_target: float = 22.0e-12
     leq_frequency: float = 79.5e9
     q_target: float = 20.0
     q_frequency: float = 77e9
@@ -94,3 +95,42 @@ def tank_summary(tank, frequencies):
         })
     return rows
 
+
+
+# Tank rails from the line's open end past each block's taps. The rails are a
+# coplanar pair of the same slow-wave construction as the line, so they take its
+# eps_eff and loss per mm, and their Zc follows from the drawn width and gap.
+# Their loss is all conductor loss, so it sits in the series R.
+@dataclass(frozen=True)
+class TankBus:
+    PORTS = ("pair", "bank", "varactor", "buffer")
+
+    width: float = 6e-6
+    gap: float = 2e-6
+    eps_eff: float = TankLine.eps_eff
+    sections: int = 2
+    # (tap, length of rail before it), in floorplan order from the line's open end.
+    # The pair sits between the bank and the varactor, at the middle of the
+    # tank's capacitance. At the line's end, with 40 um of rail between it and
+    # the capacitance, it did not start at ss_hot.
+    segments: tuple = (("bank", 15e-6), ("pair", 18.6e-6), ("varactor", 11.6e-6), ("buffer", 12e-6))
+
+    def zc(self):
+        return cps_impedance(self.width, self.gap, self.eps_eff)
+
+    def loss(self):
+        return TankLine().loss()
+
+    def ladders(self, fit_frequency=FIT_FREQUENCY):
+        return [
+            (tap, line_ladder(BALANCED, THROUGH, self.zc(), self.eps_eff,
+                              check_positive(f"rail length before {tap}", length, " m"),
+                              self.loss(), fit_frequency, self.sections, series_share=1.0))
+            for tap, length in self.segments
+        ]
+
+    def taps(self):
+        taps = [tap for tap, _ in self.segments]
+        if sorted(taps) != sorted(self.PORTS):
+            raise LineError(f"the floorplan must place each of {', '.join(self.PORTS)} once, got {', '.join(taps)}")
+        return taps

@@ -36,8 +36,8 @@ class Ladder:
             raise LineError(f"form must be {BALANCED!r} or {SINGLE!r}, got {self.form!r}")
         if self.end not in (SHORT, OPEN, THROUGH):
             raise LineError(f"end must be {SHORT!r}, {OPEN!r} or {THROUGH!r}, got {self.end!r}")
-        if self.form == BALANCED and self.end != SHORT:
-            raise LineError("a balanced ladder is only written shorted at its centre tap")
+        if self.form == BALANCED and self.end == OPEN:
+            raise LineError("a balanced ladder is written shorted at its centre tap or as a through section")
         if isinstance(self.sections, bool) or not isinstance(self.sections, int) or self.sections < 1:
             raise LineError(f"sections must be a whole number of at least 1, got {self.sections!r}")
         for name in ("inductance", "capacitance"):
@@ -74,14 +74,15 @@ class Ladder:
         raise LineError("a through line has no single input impedance; use abcd()")
 
 
-def line_ladder(form, end, zc, eps_eff, length, loss, fit_frequency, sections):
+def line_ladder(form, end, zc, eps_eff, length, loss, fit_frequency, sections, series_share=0.5):
     """Ladder of a line of given Zc, eps_eff, length and loss.
 
     A fixed R cannot follow the sqrt(f) term of the loss, so alpha is taken at
     fit_frequency and the ladder matches the line there only. We split that alpha
     evenly between series R and shunt G (R/L = G/C), because this keeps Zc real as
     Zc tanh(gamma l) assumes. With all of it in R the Q of a short line comes out
-    at half the closed form.
+    at half the closed form. A through section of plain metal rails has no
+    dielectric loss to speak of, so it takes series_share = 1.
     """
     zc = check_positive("zc", zc, " ohm")
     eps_eff = check_positive("eps_eff", eps_eff)
@@ -94,14 +95,16 @@ def line_ladder(form, end, zc, eps_eff, length, loss, fit_frequency, sections):
     if isinstance(sections, bool) or not isinstance(sections, int) or sections < 1:
         raise LineError(f"sections must be a whole number of at least 1, got {sections!r}")
 
+    if not 0.0 <= series_share <= 1.0:
+        raise LineError(f"series share must lie from 0 to 1, got {series_share!r}")
     alpha = float(loss.alpha(fit_frequency))
     step = length / sections
     return Ladder(
         form=form,
         end=end,
         sections=sections,
-        resistance=alpha * zc * step,
+        resistance=2.0 * series_share * alpha * zc * step,
         inductance=zc * math.sqrt(eps_eff) / C0 * step,
         capacitance=math.sqrt(eps_eff) / (zc * C0) * step,
-        conductance=alpha / zc * step,
+        conductance=2.0 * (1.0 - series_share) * alpha / zc * step,
     )

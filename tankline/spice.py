@@ -16,11 +16,16 @@ def number(value):
 
 
 def subcircuit(ladder, name, comments=()):
-    """Lines of one .subckt: tank style (ta tb ct) when balanced, else (a [b] gnd)."""
+    """Lines of one .subckt: balanced as (ta tb ct) shorted or (ta tb fa fb) through,
+    single-ended as (a [b] gnd)."""
     if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
         raise LineError(f"subcircuit name must be lower case letters, digits and '_', got {name!r}")
 
-    if ladder.form == BALANCED:
+    if ladder.form == BALANCED and ladder.end == THROUGH:
+        ports = "ta tb fa fb"
+        strips = [("a", "ta", "fa"), ("b", "tb", "fb")]
+        share = 4.0
+    elif ladder.form == BALANCED:
         ports = "ta tb ct"
         strips = [("a", "ta", "ct"), ("b", "tb", "ct")]
         share = 4.0

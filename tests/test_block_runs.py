@@ -1,6 +1,7 @@
 """Tests of the measurements behind the band_bank and varactor_pair block runs."""
 
 import math
+import re
 import os
 import pathlib
 import subprocess
@@ -183,45 +184,52 @@ def test_settle_time_fails_when_still_moving():
 
 # varactor analysis from a synthetic C-V
 
-def cv_log(capacitance, vgate, gain):
-    """RESULT lines for every vtune step of a varactor run, lossless but for Q = 20."""
+def cv_log(capacitance, q=20.0):
+    """RESULT lines of a varactor run, one per vtune step from 0.2 to 1.0 V."""
     lines = []
-    for step, value in enumerate(capacitance):
+    for step, value in zip(range(2, 11), capacitance):
         imag = OMEGA * value * 1e-15
-        lines += [
-            result_line("tp", step, imag / 20, imag),
-            result_line("tn", step, imag / 20, imag),
-            result_line("bias", step, vgate, 0.35),
-            result_line("gain", step, gain[step]),
-        ]
+        lines += [result_line("tp", step, imag / q, imag), result_line("tn", step, imag / q, imag)]
     return "\n".join(lines)
 
 
-def test_varactor_sides_and_inversion_edge():
-    capacitance = [40 - 2 * step for step in range(13)]
-    capacitance[2], capacitance[6], capacitance[10] = 30.0, 22.0, 18.0
-    figures = varactor_run.analyse(cv_log(capacitance, 1.1, [0.8] * 13))
-    assert figures["lower"] == pytest.approx(8.0)
-    assert figures["upper"] == pytest.approx(4.0)
-    assert figures["vgate"] == pytest.approx(1.1)
-    assert figures["gate_well_min"] == pytest.approx(1.1 - 1.0 - 0.29 * 0.8)
-    assert figures["inversion_floor"] == pytest.approx(-0.35 + 0.1)
+@pytest.mark.parametrize("capacitance, lower, upper, sense", [
+    # falling frequency, weaker half above 0.6 V
+    ([30, 31, 33, 35, 38, 40, 41, 42, 43], 8.0, 5.0, "falls"),
+    # rising frequency, weaker half below 0.6 V
+    ([43, 42, 41, 40, 38, 35, 33, 31, 30], 5.0, 8.0, "rises"),
+])
+def test_varactor_halves_in_both_senses(capacitance, lower, upper, sense):
+    figures = varactor_run.analyse(cv_log(capacitance))
+    assert figures["lower"] == pytest.approx(lower)
+    assert figures["upper"] == pytest.approx(upper)
+    assert figures["weaker"] == pytest.approx(min(lower, upper))
+    assert figures["ratio"] == pytest.approx(43 / 30)
+    assert figures["sense"] == sense
+    assert figures["q_min"] == pytest.approx(20.0)
 
 
-@pytest.mark.parametrize("high_step", [2, 10])
-def test_varactor_oxide_takes_the_worst_point(high_step):
-    gain = [0.5] * 13
-    gain[high_step] = 0.9
-    figures = varactor_run.analyse(cv_log([30 - step for step in range(13)], 1.1, gain))
-    expected = max(abs(1.1 - step / 10) + 0.29 * gain[step] for step in range(2, 11))
-    assert figures["oxide"] == pytest.approx(expected)
-    assert figures["gate_swing"] == pytest.approx(0.29 * 0.9)
-
-
-def test_varactor_fails_without_bias_lines():
-    log = "\n".join(line for line in cv_log([30.0] * 13, 1.1, [0.8] * 13).splitlines() if "bias" not in line)
-    with pytest.raises(MeasureError, match="bias"):
+def test_varactor_fails_on_a_missing_step():
+    log = "\n".join(line for line in cv_log([30.0 + step for step in range(9)]).splitlines()
+                    if " 6 " not in line)
+    with pytest.raises(MeasureError, match="case 6"):
         varactor_run.analyse(log)
+
+
+def test_varactor_fails_on_a_garbled_line():
+    log = cv_log([30.0 + step for step in range(9)]).replace("RESULT tp 4 ", "RESULT tp 4 x", 1)
+    with pytest.raises(MeasureError, match="garbled"):
+        varactor_run.analyse(log)
+
+
+def test_svaricap_variant_replaces_every_cell():
+    text = varactor_run.svaricap(varactor_run.CIRCUIT.read_text())
+    assert not re.search(r"^xvar[pn]\d+ ", text, re.MULTILINE)
+    assert text.count("sg13_hv_svaricap") == 1
+
+
+def test_quasi_static_variant_drops_the_rf_form():
+    assert "rfmode" not in varactor_run.quasi_static(varactor_run.CIRCUIT.read_text())
 
 
 # the command line

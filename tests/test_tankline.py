@@ -17,7 +17,9 @@ from tankline import (  # noqa: E402
     BUFFER_STUBS, PAPER_LOSS, LineError, Loss, OutputError, Stub, TankLine, leq, line_ladder, qeq,
     read_impedance, subcircuit, zin_shorted,
 )
-from tankline.ladder import SHORT, SINGLE, THROUGH  # noqa: E402
+from tankline.closed_form import cps_impedance, elliptic_k  # noqa: E402
+from tankline.design import TankBus  # noqa: E402
+from tankline.ladder import BALANCED, SHORT, SINGLE, THROUGH  # noqa: E402
 
 def load_bench():
     spec = importlib.util.spec_from_file_location("line_bench", ROOT / "benches" / "line.py")
@@ -163,22 +165,30 @@ def test_loss_all_in_series_r_misses():
     assert z.imag / z.real < 15.0
 
 
-# The tank line of the plan
+# The tank line of the design
+
+def test_paper_line_at_eps_14():
+    # "Design of a 77-GHz LC-VCO With a Slow-Wave Coplanar Stripline-Based Inductor",
+    # Section III.C: the 76 ohm S-CPS of 98.4 um gives 107 pH at 80 GHz
+    line = TankLine(length=98.4e-6)
+    assert float(line.leq(80e9)) * 1e12 == pytest.approx(107.0, abs=1.0)
+
 
 def test_tank_line_q_and_leq():
-    # baobab-tank architecture, Blocks: Zc 76 ohm, eps_eff 9, Q 20 at 77 GHz,
-    # Leq 69.1 pH at 73.8 GHz, 69.7 pH at 79.5 GHz and 70.5 pH at 85.6 GHz
+    # 22 pH at 79.5 GHz with Q 20 at 77 GHz; Leq(f) rises by about 0.2 % over the range
     tank = TankLine()
     assert float(tank.qeq(77e9)) == pytest.approx(20.0, abs=0.2)
-    for frequency, expected in ((73.8e9, 69.1), (79.5e9, 69.7), (85.6e9, 70.5)):
-        assert float(tank.leq(frequency)) * 1e12 == pytest.approx(expected, abs=0.3)
+    assert float(tank.leq(79.5e9)) * 1e12 == pytest.approx(22.0, abs=0.01)
+    assert float(tank.leq(73.8e9)) < float(tank.leq(79.5e9)) < float(tank.leq(85.6e9))
+    assert float(tank.leq(85.6e9)) / float(tank.leq(73.8e9)) == pytest.approx(1.002, abs=0.001)
 
 
 def test_tank_line_solved_size():
-    # baobab-tank architecture, Blocks: about 86 um and 1.87 dB/mm at 77 GHz
+    # a short line is nearly its own L: l = Leq c / (Zc sqrt(eps_eff)), 23.2 um, tan() a little shorter
     tank = TankLine()
-    assert tank.solved_length() * 1e6 == pytest.approx(86.0, abs=0.5)
-    assert float(tank.loss().db_per_mm(77e9)) == pytest.approx(1.87, abs=0.01)
+    short = 22e-12 * 299_792_458.0 / (76.0 * math.sqrt(14.0))
+    assert tank.solved_length() == pytest.approx(short, rel=0.01)
+    assert tank.solved_length() < short
     assert tank.loss().alpha_f_db_mm / tank.loss().alpha_dc_db_mm == pytest.approx(2.0)
 
 
@@ -414,3 +424,85 @@ def test_bench_fails_without_ngspice(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert load_bench().main(ladder) == 1
     assert "ngspice is not on PATH" in capsys.readouterr().err
+
+
+# Tank rails
+
+def test_cps_impedance_symmetric_point():
+    # k = 1/sqrt(2) makes K(k) = K(k'), so Zc = 120 pi / sqrt(eps_eff)
+    gap = 1e-6
+    width = (gap * math.sqrt(2.0) - gap) / 2.0
+    assert cps_impedance(width, gap, 4.0) == pytest.approx(60.0 * math.pi, rel=1e-9)
+
+
+def test_cps_impedance_follows_the_gap():
+    # a narrower gap lowers Zc, a wider strip too, and Zc falls as 1/sqrt(eps_eff)
+    assert cps_impedance(6e-6, 1e-6, 14.0) < cps_impedance(6e-6, 2e-6, 14.0)
+    assert cps_impedance(8e-6, 2e-6, 14.0) < cps_impedance(6e-6, 2e-6, 14.0)
+    assert cps_impedance(6e-6, 2e-6, 4.0) == pytest.approx(2.0 * cps_impedance(6e-6, 2e-6, 16.0))
+
+
+def test_elliptic_k_known_values():
+    # K(0) = pi/2 in the limit, and K(1/sqrt 2) = 1.854075 (Abramowitz and Stegun, Table 17.1)
+    assert elliptic_k(1e-9) == pytest.approx(math.pi / 2.0, rel=1e-9)
+    assert elliptic_k(1.0 / math.sqrt(2.0)) == pytest.approx(1.8540747, rel=1e-7)
+
+
+@pytest.mark.parametrize("modulus", [0.0, 1.0, -0.5, math.nan])
+def test_elliptic_k_refuses_bad_modulus(modulus):
+    with pytest.raises(LineError):
+        elliptic_k(modulus)
+
+
+def test_through_ladder_matches_line():
+    # a balanced through section loaded by a short looks like the shorted line
+    bus = TankBus()
+    _, ladder = bus.ladders()[2]
+    length = dict(bus.segments)["varactor"]
+    shorted = line_ladder(BALANCED, SHORT, bus.zc(), bus.eps_eff, length, bus.loss(), 77e9, bus.sections,
+                          series_share=1.0)
+    matrix = ladder.abcd(77e9)
+    assert complex(matrix[0, 1] / matrix[1, 1]) == pytest.approx(complex(shorted.input_impedance(77e9)))
+    expected = bus.zc() * math.sqrt(bus.eps_eff) / 299_792_458.0 * length
+    assert ladder.inductance * ladder.sections == pytest.approx(expected)
+
+
+def test_bus_spice_has_every_tap(tmp_path):
+    path = tmp_path / "bus.sp"
+    result = run_cli("bus", path)
+    assert result.returncode == 0, result.stderr
+    text = path.read_text()
+    header = re.search(r"^\.subckt tank_bus (.*)$", text, re.MULTILINE).group(1).split()
+    assert header[:2] == ["line_p", "line_n"]
+    assert header[2:] == [f"{tap}_{side}" for tap in TankBus.PORTS for side in ("p", "n")]
+    for tap in TankBus().taps():
+        assert f".subckt tank_bus_{tap} ta tb fa fb" in text
+
+    # the sections chain in floorplan order from the line's end
+    near = "line"
+    for tap in TankBus().taps():
+        assert re.search(rf"^x{tap} {near}_p {near}_n {tap}_p {tap}_n tank_bus_{tap}$", text, re.MULTILINE)
+        near = tap
+
+
+def test_bus_refuses_bad_length():
+    segments = (("bank", 15e-6), ("pair", 0.0), ("varactor", 11.6e-6), ("buffer", 12e-6))
+    with pytest.raises(LineError):
+        TankBus(segments=segments).ladders()
+
+
+def test_bus_refuses_missing_tap():
+    with pytest.raises(LineError):
+        TankBus(segments=(("bank", 15e-6), ("pair", 18e-6), ("buffer", 12e-6))).taps()
+
+
+def test_bus_loss_is_all_series():
+    _, ladder = TankBus().ladders()[0]
+    assert ladder.conductance == 0.0
+    assert ladder.resistance > 0.0
+
+
+@pytest.mark.parametrize("share", [-0.1, 1.5, math.nan])
+def test_ladder_refuses_bad_share(share):
+    with pytest.raises(LineError):
+        line_ladder(BALANCED, SHORT, 76.0, 14.0, 20e-6, PAPER_LOSS, 77e9, 4, series_share=share)

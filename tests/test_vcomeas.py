@@ -496,3 +496,70 @@ def test_kick_runs_in_ngspice(tmp_path):
     late = float(re.search(r"late\s*=\s*(\S+)", log).group(1))
     assert early > 1e-3
     assert late == 0.0
+
+
+# Edges script
+
+EDGE_POINTS = {(0, 200): 84.5, (0, 1000): 82.3, (7, 200): 76.2, (7, 600): 75.4, (7, 1000): 74.9}
+
+
+def write_edges(folder, table, weak=None):
+    for index, ((band, millivolts), ghz) in enumerate(sorted(table.items())):
+        outn = 0.1 if (band, millivolts) == weak else 0.15
+        columns = tuning_columns(ghz * GHZ, outn=outn, seed=index)
+        write_wrdata(folder / f"edges_b{band}_v{millivolts}.dat",
+                     ["time", "v(tp)-v(tn)", "v(outp)", "v(outn)"], columns)
+
+
+@pytest.mark.parametrize("top_ghz, bottom_ghz, expected_mhz", [
+    (82.3, 76.2, 300.0),   # the top is the tighter end
+    (83.5, 76.6, 400.0),   # the bottom is the tighter end
+    (81.8, 76.0, -200.0),  # the top misses 82 GHz
+])
+def test_edge_margin_either_end(top_ghz, bottom_ghz, expected_mhz):
+    assert vcomeas.edge_margin(top_ghz * GHZ, bottom_ghz * GHZ) / MHZ == pytest.approx(expected_mhz)
+
+
+@pytest.mark.parametrize("top, bottom", [(math.nan, 76e9), (82.5e9, 0.0), (math.inf, 76e9)])
+def test_edge_margin_refuses_bad_ends(top, bottom):
+    with pytest.raises(vcomeas.MeasureError):
+        vcomeas.edge_margin(top, bottom)
+
+
+def test_edges_script_figures(tmp_path):
+    # the top is band 0's highest point whichever way it tunes, the bottom band 7's lowest
+    write_edges(tmp_path, EDGE_POINTS, weak=(7, 600))
+    result = run_script("edges_post.py", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["edge_margin_mhz"] == pytest.approx(2100, abs=1)
+    assert found["pout_min_dbm"] == pytest.approx(-10.0, abs=0.02)
+
+
+def test_edges_script_rising_band(tmp_path):
+    table = dict(EDGE_POINTS)
+    table[0, 200], table[0, 1000] = 81.9, 82.2
+    table[7, 200], table[7, 1000] = 76.9, 76.7
+    write_edges(tmp_path, table)
+    found = figures(run_script("edges_post.py", "--dir", tmp_path).stdout)
+    assert found["edge_margin_mhz"] == pytest.approx(200, abs=1)
+
+
+def test_edges_script_missing_point(tmp_path):
+    write_edges(tmp_path, EDGE_POINTS)
+    (tmp_path / "edges_b7_v600.dat").unlink()
+    result = run_script("edges_post.py", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "edges_b7_v600.dat" in result.stderr
+    assert not figures(result.stdout)
+
+
+def test_edges_script_garbled_point(tmp_path):
+    write_edges(tmp_path, EDGE_POINTS)
+    path = tmp_path / "edges_b0_v1000.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = "garbage"
+    path.write_text("\n".join(lines) + "\n")
+    result = run_script("edges_post.py", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert not figures(result.stdout)

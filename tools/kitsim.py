@@ -45,9 +45,11 @@ def header(corner_name, mismatch=False):
     lines = [
         f"* {corner_name}: {process}, res {res}, cap {cap}, hbt {hbt}",
         f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {models}/cornerMOShv.lib mos_{process}{suffix}",
         f".lib {models}/cornerRES.lib res_{res}",
         f".lib {models}/cornerCAP.lib cap_{cap}",
         f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
