@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all deps bands test pytest signoff blocks clean
+.PHONY: all deps bands test pytest signoff blocks plots clean
 
 all: deps $(GENERATED) $(LAYOUTS)
 
@@ -65,6 +65,10 @@ blocks: all
 	$(PYTHON) blocks/varactor_run.py
 	$(PYTHON) blocks/tank_run.py
 	$(PYTHON) blocks/kick_size.py
+
+# the layout picture of the README, committed
+plots: $(LAYOUTS)
+	klayout -zz -r layout/plot.py -rd out=doc/layout_core.png
 
 clean:
 	rm -rf build

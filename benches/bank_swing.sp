@@ -7,13 +7,13 @@ vcc vcc 0 pwl(0 0 200p {vdd})
 vctl vctl 0 pwl(0 0 200p {vctl})
 
 * tank drive
-* Each side swings about vcc through 10 ohm, which leaves 0.35 V at the bank
-* at code 7. The swing grows with vcc, since the tank cannot swing before the
-* core has its supply.
+* Each side swings about vcc through 5 ohm, which leaves 0.35 V at the drawn
+* bank at code 7 (about 106 fF a side). The swing grows with vcc, since the
+* tank cannot swing before the core has its supply.
 btp tp_drive 0 v = v(vcc) * (1 + {swing / vdd} * sin(2 * pi * 77e9 * time))
 btn tn_drive 0 v = v(vcc) * (1 - {swing / vdd} * sin(2 * pi * 77e9 * time))
-rtp tp_drive tp 10
-rtn tn_drive tn 10
+rtp tp_drive tp 5
+rtn tn_drive tn 5
 
 * band code through 1 kohm, following vctl
 vband2 band2_drive 0 pwl(0 0 200p {pb2 * vctl})

@@ -23,7 +23,7 @@ SCHEMATIC = ROOT / "circuits" / "band_bank.sp"
 EXTRACTED = ROOT / "build" / "extracted" / "band_bank.spice"
 
 # drawn cell, from layout/band_bank.py
-CELL_SIZE = (89.46, 28.35)
+CELL_SIZE = (91.46, 28.24)
 ROWS_HEIGHT = 28.24
 
 # plan per unit and side, typical

@@ -17,19 +17,20 @@ xswitch platep gate platen gnd sg13_lv_nmos w=27u l=0.13u ng=6 rfmode=1
 * Each plate hangs from the driver's bias node through 7.8 kohm, with no path
 * to ground, so a clear bit draws no current through its plates. The resistor
 * sets how fast an off plate comes back after the vcc ramp lifts it, and its
-* loss is the off-state Q (about 40).
+* loss sets the off-state Q (about 45).
 xbiasp bias platep gnd rhigh w=0.5u l=2.3u
 xbiasn bias platen gnd rhigh w=0.5u l=2.3u
 
-* The vcc ramp lifts every plate by about 0.6 V, and a set bit must pull its
+* The vcc ramp lifts every plate by about 0.9 V, and a set bit must pull its
 * plates back to ground within the ramp's settling time. The clamps do that,
 * and in the on state they add to the switch, since each clamp is half a switch
-* to the virtual ground. 1 um halves the settling of 0.5 um and costs 0.04 fF
-* of off capacitance.
-xclampp platep gate gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 rfmode=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclampn platen gate gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 rfmode=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* to the virtual ground. The larger unit puts more charge on each plate, so
+* the clamps are 2 um, which settles bit 2 in 259 ps at ss_cold against 371 ps
+* with 1 um.
+xclampp platep gate gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclampn platen gate gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends band_cell
 

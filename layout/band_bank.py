@@ -5,7 +5,7 @@ import pya
 UNIT_CAP = 2.94
 HALF_W = 13.5
 HALF_FINGERS = 3
-CLAMP_W = 1.0
+CLAMP_W = 2.0
 PLATE_R_L = 2.3
 PLATE_R_W = 0.5
 LENGTH = 0.13
@@ -120,7 +120,7 @@ HALF_SIZE = (6.78, 4.36)
 AXIS_GAP = 0.22
 STRIP_LEFT = 1.19
 STRIP_LENGTH = 4.4
-CLAMP_SIZE = 3.28
+CLAMP_SIZE = 4.28
 GAP = 0.4
 PLATE_Y = 1.92
 GATE_Y = 0.86
@@ -136,7 +136,7 @@ ROW_PITCH = 3.98
 CAP_Y = 2.18
 CAP_COLUMNS = (2.6, 7.2)
 
-# tank rails on TopMetal1; the gap is the TopMetal1 spacing rule
+# tank rails, with the TopMetal1 spacing rule as their gap
 RAIL_GAP = 1.64
 RAIL_W = 8.0
 
@@ -187,7 +187,7 @@ def draw_unit(layout):
             pen.via(side * inner_bar, STRIP_Y[index], "metal1", "metal3")
     pen.box("metal3", -inner_bar - 0.2, STRIP_Y[0] - 0.2, -inner_bar + 0.2, STRIP_Y[1])
 
-    # axis crossings, each over a strip of its own plate: platep on strip 2, platen on strip 0
+    # axis crossings, each above a strip of its own plate
     pen.box("metal4", -outer_bar - 0.2, STRIP_Y[2] - 0.15, inner_bar + 0.2, STRIP_Y[2] + 0.15)
     pen.box("metal4", -inner_bar - 0.2, STRIP_Y[0] - 0.15, outer_bar + 0.2, STRIP_Y[0] + 0.15)
     for x, y in ((-outer_bar, 2), (inner_bar, 2), (-inner_bar, 0), (outer_bar, 0)):
@@ -197,7 +197,7 @@ def draw_unit(layout):
     pen.box("metal4", outer_bar - 0.2, STRIP_Y[0] - 0.2, outer_bar + 0.2, PLATE_Y + 0.2)
 
     # plates: bar to clamp drain and resistor, and up to the cap
-    clamp_strip = geometry["clamp"] - 1.19 - 0.45
+    clamp_strip = geometry["clamp"] - STRIP_LEFT - (CLAMP_W - 0.1) / 2
     pen.both("metal3", -outer_bar, PLATE_Y - 0.2, -geometry["inner"] - 0.2, PLATE_Y + 0.2)
     for side in (-1, 1):
         pen.via(side * outer_bar, PLATE_Y, "metal3", "metal5")
@@ -209,7 +209,7 @@ def draw_unit(layout):
 
     # clamp source to its guard ring
     guard = geometry["clamp"] - RING_X
-    pen.both("metal2", -guard - 0.16, STRIP_Y[0] - 0.1, -(geometry["clamp"] - 2.09), STRIP_Y[0] + 0.1)
+    pen.both("metal2", -guard - 0.16, STRIP_Y[0] - 0.1, -clamp_strip + 0.2, STRIP_Y[0] + 0.1)
     for side in (-1, 1):
         pen.via(side * guard, STRIP_Y[0], "metal1", "metal2", pads=False)
 
@@ -225,8 +225,10 @@ def draw_unit(layout):
         left = geometry["clamp"]
         pen.via(side * (left - 1.0), GATE_Y, "metal1", "metal2")
         pen.via(side * (left - 2.2), GATE_Y, "metal1", "metal2")
+        pen.via(side * (left - 3.2), GATE_Y, "metal1", "metal2")
         pen.via(side * (left - 0.4), GROUND_Y, "metal1", "metal2")
         pen.via(side * (left - 2.8), GROUND_Y, "metal1", "metal2")
+        pen.via(side * (left - 3.9), GROUND_Y, "metal1", "metal2")
         pen.via(side * geometry["outer"], PLATE_Y, "metal1", "metal2")
 
     # bias: the right resistor comes back across the row above the halves
@@ -344,18 +346,19 @@ def draw(layout):
         for line_y, width, net in lines:
             x = track_x(net)
             pen.box("metal2", -end, y + line_y - width / 2, x - 0.2, y + line_y + width / 2)
-            pen.via(x, y + line_y, "metal2", "metal4")
+            pen.via(x, y + line_y, "metal2", "metal4", pads=False)
+            pen.square("metal3", x, y + line_y, 0.38)
             reach[net].append(y + line_y)
     rows_top = ROW_PITCH * (len(ROWS) - 1) + HALF_SIZE[1]
 
-    # drivers in two columns: bits 1 and 2 next to the tracks, bit 0 outside
+    # drivers in two columns, bit 0 outermost
     column_a = track_x(TRACKS[-1]) - 3.2 - driver_w
     column_b = column_a - 3.4 - driver_w
     places = {0: (column_b, 0.0), 1: (column_a, 0.0), 2: (column_a, DRIVER_H)}
     for bit, (x, y) in places.items():
         pen.place(driver, x, y)
 
-    # driver outputs: Metal3 from column a, Metal5 over it from column b
+    # driver outputs, on Metal5 from the outer column so they pass over the inner one
     for bit, (x, y) in places.items():
         for offset, net in enumerate(("gate", "bias")):
             track = track_x(f"{net}{bit}")
@@ -385,7 +388,7 @@ def draw(layout):
                     pen.square("metal4", track, line_y, PAD)
             reach[f"{net}{bit}"].append(line_y)
 
-    # supplies: column b joins column a on its own Metal2 lines
+    # outer driver supplies joined on Metal2
     for net in ("vctl", "gnd"):
         y = TRACK_Y[net]
         pen.box("metal2", column_b + driver_w, y - 0.15, column_a, y + 0.15)
@@ -420,7 +423,7 @@ def draw(layout):
     # vertical tracks
     for net in TRACKS:
         x = track_x(net)
-        pen.box("metal4", x - 0.2, min(reach[net]) - 0.3, x + 0.2, max(reach[net]) + 0.3)
+        pen.box("metal4", x - 0.2, max(0.0, min(reach[net]) - 0.3), x + 0.2, max(reach[net]) + 0.3)
 
     # tank rails over the caps, up to the top edge
     for name, side in (("tp", -1), ("tn", 1)):

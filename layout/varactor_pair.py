@@ -2,7 +2,7 @@
 import pya
 
 # device sizes, as in circuits/varactor_pair.sp
-CELLS = 20
+CELLS = 12
 VARACTOR_W = 3.0
 VARACTOR_L = 0.13
 VARACTOR_FINGERS = 3
@@ -36,7 +36,7 @@ JOIN_X = 1.4
 HEAD = 0.28
 
 # floorplan, right (tn) half; the left (tp) half is its mirror image
-COLUMNS = 10
+COLUMNS = 6
 ROWS = 2
 AXIS_GAP = 1.5
 MIM_MARGIN = 0.6
@@ -47,7 +47,7 @@ CLAMP_X = 6.4
 CLAMP_Y = 9.4
 ARRAY_X = 10.8
 ARRAY_Y = 3.4
-TUNE_DROPS = (1, 3, 5, 7, 9)
+TUNE_DROPS = (1, 3, 5)
 
 # buses along the bottom edge, and the pins on them
 GROUND_BUS = 0.5
@@ -261,11 +261,10 @@ def draw(layout):
     pen.square("via2", FILTER_TAP_X, BIAS_BUS, VIA)
 
     # buses
-    clamp_x = CLAMP_X
     resistor_x = RESISTOR_X + BIAS_R_W / 2
     tune_x = ARRAY_X + CELL_W * max(TUNE_DROPS)
     buses = (
-        (GROUND_BUS, -clamp_x, filter_middle),
+        (GROUND_BUS, -CLAMP_X, filter_middle),
         (BIAS_BUS, min(-resistor_x, BIAS_PIN_X), FILTER_TAP_X),
         (TUNE_BUS, -tune_x, tune_x),
     )

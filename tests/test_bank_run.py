@@ -15,9 +15,9 @@ from blocks.bank_run import MeasureError  # noqa: E402
 OMEGA = 2 * math.pi * 77e9
 
 SCHEMATIC = """.subckt band_cell tp tn gate bias gnd
-xswitch platep gate platen gnd sg13_lv_nmos w=12u l=0.13u ng=3 rfmode=1
-+ as=2.88p ad=2.88p ps=17.44u pd=17.44u
-xclampp platep gate gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 rfmode=1
+xswitch platep gate platen gnd sg13_lv_nmos w=27u l=0.13u ng=6 rfmode=1
++ as=6.66p ad=6.66p ps=38.96u pd=38.96u
+xclampp platep gate gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 .ends band_cell
 """
 
@@ -50,7 +50,7 @@ def test_on_resistance_fails_without_loss():
 def test_switch_line_keeps_sizes_and_continuation():
     line = bank_run.switch_line(SCHEMATIC, "d", "g", "s", "0")
     assert line.split()[:6] == ["xswitch", "d", "g", "s", "0", "sg13_lv_nmos"]
-    assert "w=12u" in line and "as=2.88p" in line and "rfmode=1" in line
+    assert "w=27u" in line and "as=6.66p" in line and "rfmode=1" in line
 
 
 def test_switch_line_fails_without_a_switch():
