@@ -19,7 +19,7 @@
 
 * supply and reference, ramped
 vcc vcc 0 PWL(0 0 200p {vdd})
-iref 0 iref PWL(0 0 200p 330u)
+iref 0 iref PWL(0 0 200p 355u)
 rref iref 0 100k
 
 * tank
@@ -42,8 +42,8 @@ xcbufn buffern lbufn cap_cmim w={wbuffer} l={wbuffer}
 xrbufn lbufn 0 0 rsil w={rwbuffer} l=1u
 
 * tail mirror, 16 to 1
-* The reference takes 330 uA to make up for the 17 bases that it feeds, which
-* gives about 5.2 mA from the four legs of 4 emitters at tt, near the DAC's code 2.
+* The reference takes 355 uA to make up for the 17 bases that it feeds, which
+* gives about 5.6 mA from the four legs of 4 emitters at tt, the DAC's code 2.
 xqref iref iref 0 0 npn13G2 Nx=1
 xqtail1 tail iref 0 0 npn13G2 Nx=4
 xqtail2 tail iref 0 0 npn13G2 Nx=4

@@ -1,6 +1,8 @@
 """Frequency, output power, band margins and start-up settle time of the VCO from ngspice waveforms."""
 
+import argparse
 import math
+import os
 import pathlib
 
 import numpy as np
@@ -24,6 +26,17 @@ class DeadOscillator(MeasureError):
 
 
 # Waveform files
+
+def run_folder(argv, description):
+    """The run folder of a post script: --dir, or else $SIGNOFF_DIR."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+    return pathlib.Path(folder)
+
 
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into an array of shape (rows, columns)."""
@@ -168,6 +181,32 @@ def measure_point(data):
               for column in (2, 3)]
     return {"frequency": frequency, "amplitude": amplitude,
             "pout_p": powers[0], "pout_n": powers[1]}
+
+
+def measure_points(folder, prefix, keys):
+    """Tuning points from the files PREFIX_bBAND_vMV.dat of a run folder, and the reasons of those that fail."""
+    points, failures = {}, []
+    for band, millivolts in keys:
+        try:
+            data = read_wrdata(pathlib.Path(folder) / f"{prefix}_b{band}_v{millivolts}.dat", columns=4)
+            points[band, millivolts] = measure_point(data)
+        except MeasureError as error:
+            failures.append(f"band {band} vtune {millivolts / 1000:.1f} V: {error}")
+    return points, failures
+
+
+def weakest_power(points):
+    """The weaker output's power at the weakest point, dBm."""
+    return min(min(point["pout_p"], point["pout_n"]) for point in points.values())
+
+
+def point_table(points):
+    lines = ["band  vtune    frequency     outp       outn       amplitude"]
+    for (band, millivolts), point in sorted(points.items()):
+        lines.append(f"{band:4d}  {millivolts / 1000:.1f} V  {point['frequency'] / 1e9:8.3f} GHz"
+                     f"  {point['pout_p']:6.2f} dBm  {point['pout_n']:6.2f} dBm"
+                     f"  {point['amplitude'] * 1e3:5.0f} mV")
+    return "\n".join(lines)
 
 
 # Band margins

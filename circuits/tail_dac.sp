@@ -8,20 +8,22 @@ xqref iref iref eref gnd npn13G2 Nx=1
 * 600 ohm sets 120 mV of degeneration at 200 uA
 xrref eref gnd gnd rppd w=2u l=4.36u
 
-* legs run 300 uA an emitter, so each leg resistor takes 120 mV less
-* Vt ln(1.5) to make up for the higher current density than the reference
+* The leg resistors are about 0.6 times those that would copy the reference's
+* 200 uA an emitter, so the legs run near 470 uA an emitter at tt: code 2 about
+* 5.6 mA and code 3 about 6.6 mA (12.2 mW of core power at tt). The pair needs
+* that much at ss_hot, where its tank is weakest.
 
-* base leg, always on: 8 emitters, 2.4 mA
+* base leg, always on: 8 emitters
 xqb1 out iref eb1 gnd npn13G2 Nx=4
 xrb1 eb1 gnd gnd rppd w=8.4u l=1.06u
 xqb2 out iref eb2 gnd npn13G2 Nx=4
 xrb2 eb2 gnd gnd rppd w=8.4u l=1.06u
 
-* bit 0 leg: 2 emitters, 0.6 mA
+* bit 0 leg: 2 emitters
 xq0 out base0 e0 gnd npn13G2 Nx=2
 xr0 e0 gnd gnd rppd w=4.2u l=1.06u
 
-* bit 1 leg: 4 emitters, 1.2 mA
+* bit 1 leg: 4 emitters
 xq1 out base1 e1 gnd npn13G2 Nx=4
 xr1 e1 gnd gnd rppd w=8.4u l=1.06u
 

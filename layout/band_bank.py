@@ -1,5 +1,5 @@
 # band_bank: seven switched cap_cmim units in rows under the tank rails, with drivers and tracks to the left.
-import pya
+from pen import PAD, Pen, device, length, shapes
 
 # unit
 UNIT_CAP = 2.94
@@ -29,80 +29,6 @@ UNITS = ["xcell0", "xcell1a", "xcell1b", "xcell2a", "xcell2b", "xcell2c", "xcell
 TRACKS = ["gnd", "bias2", "bias1", "bias0", "gate2", "gate1", "gate0"]
 TRACK_PITCH = 0.9
 GROUND_LINK_Y = 6.9
-
-LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "psd": (14, 0), "nwell": (31, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topmetal1": (126, 0),
-}
-METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
-VIA = 0.19
-PAD = 0.4
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-class Pen:
-    """Boxes, vias and PCells in one cell, in um."""
-
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def layer(self, name, purpose=None):
-        number, datatype = LAYERS[name]
-        return self.layout.layer(number, datatype if purpose is None else purpose)
-
-    def box(self, name, x1, y1, x2, y2):
-        self.cell.shapes(self.layer(name)).insert(
-            pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-
-    def both(self, name, x1, y1, x2, y2):
-        self.box(name, x1, y1, x2, y2)
-        self.box(name, -x1, y1, -x2, y2)
-
-    def square(self, name, x, y, size):
-        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(self, x, y, low, high, pads=True):
-        """Vias from metal low up to metal high, with pads on the metals between."""
-        for level in range(METALS.index(low), METALS.index(high)):
-            self.square(f"via{level + 1}", x, y, VIA)
-            if pads and level > METALS.index(low):
-                self.square(METALS[level], x, y, PAD)
-
-    def place(self, child, x, y, rotation=0, mirror=False):
-        trans = pya.Trans(rotation, mirror, um(x), um(y))
-        self.cell.insert(pya.CellInstArray(child.cell_index(), trans))
-
-    def pin(self, name, metal, x1, y1, x2, y2):
-        self.box(metal, x1, y1, x2, y2)
-        number, _ = LAYERS[metal]
-        self.cell.shapes(self.layout.layer(number, 2)).insert(
-            pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-        self.cell.shapes(self.layout.layer(number, 25)).insert(
-            pya.Text(name, pya.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
-
-
-def device(layout, name, **params):
-    return layout.create_cell(name, "SG13_dev", {key: value for key, value in params.items()})
-
-
-def shapes(layout, cell, name):
-    """Distinct boxes of one layer in a PCell, in um, sorted by x."""
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return []
-    found = {(box.left, box.bottom, box.right, box.top) for box in
-             (shape.dbbox() for shape in cell.shapes(index).each())}
-    return sorted(found)
-
-
-def length(value):
-    return f"{value:.2f}u"
-
 
 # one unit
 
@@ -339,8 +265,7 @@ def draw(layout):
         # Identical units leave LVS free to swap their plates, so each plate
         # is named in the top cell for the benches' probes.
         for name, side in (("platep", -1), ("platen", 1)):
-            text = pya.Text(f"{UNITS[row]}_{name}", pya.Trans(um(side * 7.5), um(y + PLATE_Y)))
-            top.shapes(layout.layer(LAYERS["metal3"][0], 25)).insert(text)
+            pen.label(f"{UNITS[row]}_{name}", "metal3", side * 7.5, y + PLATE_Y)
 
         lines = ((GROUND_Y, 0.2, "gnd"), (GATE_Y, 0.26, f"gate{bit}"), (PLATE_Y, 0.3, f"bias{bit}"), (BIAS_Y, 0.3, f"bias{bit}"))
         for line_y, width, net in lines:

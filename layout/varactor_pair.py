@@ -1,6 +1,9 @@
 # varactor_pair: rfpmos inversion varactors under their coupling caps, mirror-symmetric about x = 0
 import pya
 
+import pen
+from pen import PAD, VIA, device, length, um
+
 # device sizes, as in circuits/varactor_pair.sp
 CELLS = 12
 VARACTOR_W = 3.0
@@ -64,47 +67,12 @@ TANK_PIN_WIDTH = 4.0
 FILTER_X = 51.6
 FILTER_TAP_X = 63.8
 
-VIA = 0.19
 TOP_VIA1 = 0.42
-PAD = 0.4
 CONT = 0.16
 CONT_PITCH = 0.36
 
-LAYERS = {
-    "activ": (1, 0), "cont": (6, 0), "nwell": (31, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-    "topvia1": (125, 0), "topmetal1": (126, 0),
-}
-METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-class Pen:
-    """Boxes, vias, PCells and pins in one cell, in um."""
-
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def box(self, name, x1, y1, x2, y2, purpose=None):
-        number, datatype = LAYERS[name]
-        layer = self.layout.layer(number, datatype if purpose is None else purpose)
-        self.cell.shapes(layer).insert(
-            pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-
-    def square(self, name, x, y, size):
-        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(self, x, y, low, high):
-        """Vias from metal low up to metal high, with pads on the metals between."""
-        for level in range(METALS.index(low), METALS.index(high)):
-            self.square(f"via{level + 1}", x, y, VIA)
-            if level > METALS.index(low):
-                self.square(METALS[level], x, y, PAD)
+class Pen(pen.Pen):
+    """The shared pen, with vertical drops and placement mirrored about x = 0."""
 
     def drop(self, x, top, bottom, metal="metal3"):
         """A vertical wire of the given metal, as wide as a pad."""
@@ -117,24 +85,6 @@ class Pen:
         else:
             trans = pya.Trans(pya.Trans.R0, um(x), um(y))
         self.cell.insert(pya.CellInstArray(child.cell_index(), trans))
-
-    def label(self, name, metal, x, y):
-        number, _ = LAYERS[metal]
-        text = pya.Text(name, pya.Trans(um(x), um(y)))
-        self.cell.shapes(self.layout.layer(number, 25)).insert(text)
-
-    def pin(self, name, metal, x1, y1, x2, y2):
-        self.box(metal, x1, y1, x2, y2)
-        self.box(metal, x1, y1, x2, y2, purpose=2)
-        self.label(name, metal, (x1 + x2) / 2, (y1 + y2) / 2)
-
-
-def device(layout, name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def length(value):
-    return f"{value:.2f}u"
 
 
 # one varactor cell
