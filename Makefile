@@ -33,15 +33,15 @@ build/buffer_stubs.sp: $(wildcard tankline/*.py)
 	$(PYTHON) -m tankline stubs $@
 
 # the drawn core, one cell a block, from the kit's PCells
-build/gds/%.gds: layout/core.py layout/%.py
+build/gds/%.gds: layout/core.py layout/pen.py layout/%.py
 	@mkdir -p build/gds
 	klayout -zz -r layout/core.py -rd cell=$* -rd out=$@
 
-# tank noise for the start-up bench; 6.3 uA rms is the size that python3 blocks/kick_size.py
-# finds from .noise (0.27 mV rms across the tank)
+# tank noise for the start-up bench; 13.2 uA rms is the size that python3 blocks/kick_size.py
+# finds from .noise (0.26 mV rms across the tank with its rails)
 build/startup_kick.sp: benches/kick.py Makefile
 	@mkdir -p build
-	$(PYTHON) benches/kick.py --rms-ua 6.3 --seed 1 --step-ps 1 --stop-ns 0.5 $@
+	$(PYTHON) benches/kick.py --rms-ua 13.2 --seed 1 --step-ps 1 --stop-ns 0.5 $@
 
 # the band table at the typical corner
 bands: all

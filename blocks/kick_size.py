@@ -14,9 +14,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 from tools import kitsim  # noqa: E402
 from vcomeas import read_wrdata  # noqa: E402
 
-# tank near mid band: line, 110 fF a side, 300 ohm differential loss (Q about 9 at 77 GHz)
-SIDE_CAPACITANCE = "110f"
-PARALLEL_LOSS = "300"
+# tank near mid band: line and rails, each block's capacitance a side at its tap
+# (doc/blocks/tank.md at tt, bank at code 4, varactor at 0.6 V), and a
+# differential loss of 150 ohm across the pair for a Q near 8 at 77 GHz
+TAP_CAPACITANCE = {"bank": "75f", "pair": "76f", "varactor": "64f", "buffer": "11f"}
+PARALLEL_LOSS = "150"
 STEP_S = 1e-12
 
 
@@ -29,11 +31,13 @@ def total_noise_volts(log):
 
 def main():
     folder = ROOT / "build" / "blocks" / "kick"
+    taps = "\n".join(f"c{tap}p {tap}p 0 {value}\nc{tap}n {tap}n 0 {value}" for tap, value in TAP_CAPACITANCE.items())
     tank = f"""* tank noise
 .include {ROOT}/build/tank_line.sp
-xline tp tn 0 tank_line
-ctp tp 0 {SIDE_CAPACITANCE}
-ctn tn 0 {SIDE_CAPACITANCE}
+.include {ROOT}/build/tank_bus.sp
+xline linep linen 0 tank_line
+xbus linep linen tp tn bankp bankn varactorp varactorn bufferp buffern tank_bus
+{taps.replace("cpairp pairp", "cpairp tp").replace("cpairn pairn", "cpairn tn")}
 rloss tp tn {PARALLEL_LOSS}
 """
     noise = tank + """iin 0 tp dc 0 ac 1

@@ -6,14 +6,16 @@ The tank inductor is a shorted slow-wave coplanar stripline (S-CPS). The VCO cor
 
 A shorted line shorter than a quarter wave looks like an inductor of Leq = Zc tan(beta l)/omega, with beta = omega sqrt(eps_eff)/c0. Its impedance including loss is Zc tanh(gamma l) with gamma = alpha + j beta, and its Q follows from that. The attenuation is alpha = alpha_DC + alpha_f sqrt(f/f0).
 
-We take Zc = 76 ohm from the S-CPS of Section III.B of the same paper and an effective permittivity of 9. The module then solves two things:
+We take Zc = 76 ohm from the S-CPS of Section III.B of the same paper and an effective permittivity of 14, which reproduces the paper's 107 pH at 80 GHz for 98.4 um (Section III.C; a line module test checks it). The module then solves two things:
 
-- the length for a differential Leq of 69.7 pH at 79.5 GHz, which comes out at 85.94 um (beta l = 0.43 rad there, well short of pi/2);
-- one common factor on the paper's typical loss (0.2 and 0.4 dB/mm, f0 = 60 GHz) that gives Q = 20 at 77 GHz. The factor is 2.86, so alpha is 0.572 + 1.144 sqrt(f/60 GHz) dB/mm, or 1.87 dB/mm at 77 GHz.
+- the length for a differential Leq of 22 pH at 79.5 GHz, which comes out at 23.03 um (beta l = 0.14 rad there);
+- one common factor on the paper's typical loss (0.2 and 0.4 dB/mm, f0 = 60 GHz) that gives Q = 20 at 77 GHz. The factor is 3.96, so alpha is 0.793 + 1.585 sqrt(f/60 GHz) dB/mm, or 2.59 dB/mm at 77 GHz.
+
+The line is short because the rails that join it to the blocks add about 34 pH of their own (see Tank rails), and the tank's capacitance is large in the kit's RF form.
 
 The paper's own line reaches a Q of 60. The gap down to 20 is our allowance for metal loss at 125 C.
 
-Because tan(beta l) grows faster than beta l, Leq rises by about 2 % across the band. The tank capacitance budget takes Leq(f) into account, so a change of Zc, eps_eff or length must be followed by a new look at the band edges.
+Because tan(beta l) grows faster than beta l, Leq rises across the band, by 0.2 % for this short line. The tank capacitance budget takes Leq(f) into account, so a change of Zc, eps_eff or length must be followed by a new look at the band edges.
 
 ## Ladder
 
@@ -21,10 +23,10 @@ The ladder has 12 symmetric T sections. Each section puts half its series R and 
 
 | Element | Per section |
 |---|---|
-| Series R (loop) | 0.117 ohm |
-| Series L (loop) | 5.447 pH |
-| Shunt C | 0.943 fF |
-| Shunt G (written as a resistor) | 49.35 kohm |
+| Series R (loop) | 0.0435 ohm |
+| Series L (loop) | 1.821 pH |
+| Shunt C | 0.315 fF |
+| Shunt G (written as a resistor) | 132.9 kohm |
 
 Note that a fixed R cannot follow the sqrt(f) loss, so R and G are fitted at 77 GHz and the ladder's Q is exact there only. Away from 77 GHz its Q scales nearly with frequency and drifts from the closed form (see the table). We split alpha evenly between R and G (R/L = G/C). This keeps Zc real, as the Zc tanh(gamma l) form assumes. With all of the loss in R the ladder's Q comes out near half the closed form's.
 
@@ -44,12 +46,29 @@ The figures below come from `python3 -m tankline table`, so they belong to the l
 
 | Frequency (GHz) | Leq, closed form (pH) | Leq, ladder (pH) | Q, closed form | Q, ladder |
 |---|---|---|---|---|
-| 73.8 | 69.06 | 69.03 | 19.64 | 19.36 |
-| 77 | 69.41 | 69.38 | 20.00 | 20.00 |
-| 79.5 | 69.70 | 69.66 | 20.26 | 20.49 |
-| 85.6 | 70.46 | 70.42 | 20.82 | 21.61 |
+| 73.8 | 21.98 | 21.98 | 19.47 | 19.19 |
+| 77 | 21.99 | 21.99 | 20.00 | 20.00 |
+| 79.5 | 22.00 | 22.00 | 20.40 | 20.63 |
+| 85.6 | 22.02 | 22.02 | 21.36 | 22.17 |
 
-73.8 and 85.6 GHz are the bottom and top of the typical tuning range in the plan. The schematic of the core runs from 74.1 to 86.8 GHz at tt (doc/blocks/tank.md). At the top the ladder overstates Q by about 4 %, which is optimistic for start-up and amplitude in band 0.
+73.8 and 85.6 GHz are the bottom and top of the typical tuning range in the plan. At the top the ladder overstates Q by about 4 %, which is optimistic for start-up and amplitude in band 0.
+
+## Tank rails
+
+The blocks hang off a pair of rails that runs from the line's open end, in floorplan order: bank, pair, varactor, buffer. The pair sits between the bank and the varactor, at the middle of the tank's capacitance (doc/notes/pair-position-on-the-rails.md). RC extraction gives the rails no inductance, so the module writes them as `tank_bus`, one balanced through section of two T sections a tap, from the rails' width and gap and the length before each tap. Their Zc follows from conformal mapping, Zc = (120 pi / sqrt(eps_eff)) K(k)/K(k') with k = S/(S + 2W), and they take the line's eps_eff and loss per mm, with all of the loss in the series R because plain metal rails have no dielectric loss to speak of.
+
+| Tap | Rail before it (um) | L, loop (pH) | C (fF) | R, loop (ohm) |
+|---|---|---|---|---|
+| bank | 15 | 8.91 | 3.94 | 0.425 |
+| pair | 18.6 | 11.04 | 4.88 | 0.527 |
+| varactor | 11.6 | 6.89 | 3.04 | 0.329 |
+| buffer | 12 | 7.12 | 3.15 | 0.340 |
+
+The rails are 6 um strips 2 um apart (Zc 47.6 ohm at eps_eff 14). The lengths come from the extents planned for each block along the rails (bank 30 um, pair 7.1 um, varactor 16 um, each tap at its block's middle). The drawn blocks came out at 28.2, 7.1 and 13.4 um, inside those, so the rails as modelled are a little long. The rails themselves are not drawn yet. The subcircuit keeps its ports in one order (line, pair, bank, varactor, buffer) whatever the floorplan order, so vco_top wires it by name.
+
+```
+python3 -m tankline bus build/tank_bus.sp
+```
 
 ## Buffer matching lines
 
