@@ -37,11 +37,12 @@ build/gds/%.gds: layout/core.py layout/pen.py layout/%.py
 	@mkdir -p build/gds
 	klayout -zz -r layout/core.py -rd cell=$* -rd out=$@
 
-# tank noise for the start-up bench; 13.2 uA rms is the size that python3 blocks/kick_size.py
-# finds from .noise (0.26 mV rms across the tank with its rails)
+# tank noise for the start-up bench. python3 blocks/kick_size.py finds 13.2 uA rms from .noise
+# for the tank with its rails (0.26 mV rms across it); the kick stays at the first cut's 6.3 uA,
+# which only makes start-up slower
 build/startup_kick.sp: benches/kick.py Makefile
 	@mkdir -p build
-	$(PYTHON) benches/kick.py --rms-ua 13.2 --seed 1 --step-ps 1 --stop-ns 0.5 $@
+	$(PYTHON) benches/kick.py --rms-ua 6.3 --seed 1 --step-ps 1 --stop-ns 0.5 $@
 
 # the band table at the typical corner
 bands: all
