@@ -41,7 +41,7 @@ ikick xvco.tp xvco.tn PULSE(0 10m 250p 0.5p 0.5p 1.5p 1)
 .control
 save v(vcc) v(vccbuf) v(vctl) v(iref) v(vtune) i(vcc) i(vccbuf) i(vctl) v(xvco.xtail.pbias) v(xvco.vbias)
 * gate nodes that see the tank swing
-save v(xvco.xbank.gate0) v(xvco.xbank.gate1) v(xvco.xbank.gate2) v(xvco.xbank.xcell0.platen) v(xvco.xbank.xcell0.platep) v(xvco.xbank.xcell1a.platen) v(xvco.xbank.xcell1a.platep) v(xvco.xbank.xcell1b.platen) v(xvco.xbank.xcell1b.platep) v(xvco.xbank.xcell2a.platen) v(xvco.xbank.xcell2a.platep) v(xvco.xbank.xcell2b.platen) v(xvco.xbank.xcell2b.platep) v(xvco.xbank.xcell2c.platen) v(xvco.xbank.xcell2c.platep) v(xvco.xbank.xcell2d.platen) v(xvco.xbank.xcell2d.platep) v(xvco.xvaractor.gaten) v(xvco.xvaractor.gatep)
+save v(xvco.xbank.gate0) v(xvco.xbank.gate1) v(xvco.xbank.gate2) v(xvco.xbank.xcell0_platen) v(xvco.xbank.xcell0_platep) v(xvco.xbank.xcell1a_platen) v(xvco.xbank.xcell1a_platep) v(xvco.xbank.xcell1b_platen) v(xvco.xbank.xcell1b_platep) v(xvco.xbank.xcell2a_platen) v(xvco.xbank.xcell2a_platep) v(xvco.xbank.xcell2b_platen) v(xvco.xbank.xcell2b_platep) v(xvco.xbank.xcell2c_platen) v(xvco.xbank.xcell2c_platep) v(xvco.xbank.xcell2d_platen) v(xvco.xbank.xcell2d_platep) v(xvco.xvaractor.gaten) v(xvco.xvaractor.gatep)
 foreach band 0 1
  foreach mv 200 1000
   alterparam pband = $band
@@ -56,37 +56,64 @@ foreach band 0 1
   let total_mw = 1000*(core + buf)
   echo "core_mw = $&core_mw"
   echo "total_mw = $&total_mw"
-  * oxide from the start of the ramp: the static rail, then every gate that sees the tank swing
+  * oxide from the start of the ramp: the static rail, then every gate that sees the tank swing.
+  * The bank's plates are probed by their names in its extracted layout (xcell0_platep), where
+  * they are labelled, so this deck runs on the drawn bank only. Inner nets are copied to plain
+  * vectors first.
+  let pbias = v(xvco.xtail.pbias)
+  let vbias = v(xvco.vbias)
+  let gatep = v(xvco.xvaractor.gatep)
+  let gaten = v(xvco.xvaractor.gaten)
+  let gate0 = v(xvco.xbank.gate0)
+  let xcell0_platep = v(xvco.xbank.xcell0_platep)
+  let xcell0_platen = v(xvco.xbank.xcell0_platen)
+  let gate1 = v(xvco.xbank.gate1)
+  let xcell1a_platep = v(xvco.xbank.xcell1a_platep)
+  let xcell1a_platen = v(xvco.xbank.xcell1a_platen)
+  let xcell1b_platep = v(xvco.xbank.xcell1b_platep)
+  let xcell1b_platen = v(xvco.xbank.xcell1b_platen)
+  let gate2 = v(xvco.xbank.gate2)
+  let xcell2a_platep = v(xvco.xbank.xcell2a_platep)
+  let xcell2a_platen = v(xvco.xbank.xcell2a_platen)
+  let xcell2b_platep = v(xvco.xbank.xcell2b_platep)
+  let xcell2b_platen = v(xvco.xbank.xcell2b_platen)
+  let xcell2c_platep = v(xvco.xbank.xcell2c_platep)
+  let xcell2c_platen = v(xvco.xbank.xcell2c_platen)
+  let xcell2d_platep = v(xvco.xbank.xcell2d_platep)
+  let xcell2d_platen = v(xvco.xbank.xcell2d_platen)
   meas tran oxide max v(vctl) from=0 to=1.2n
   * bias mirror on vcc: gate to drain and gate to well
-  let across = max(abs(v(xvco.xtail.pbias) - v(xvco.vbias)), abs(v(vcc) - v(xvco.xtail.pbias)))
-  meas tran swing max across from=0 to=1.2n
-  if swing > oxide
-   let oxide = swing
+  let drain = abs(pbias - vbias)
+  let well = abs(v(vcc) - pbias)
+  foreach across drain well
+   meas tran swing max $across from=0 to=1.2n
+   if swing > oxide
+    let oxide = swing
+   end
   end
   foreach gate gatep gaten
-   let across = abs(v(xvco.xvaractor.$gate) - v(vtune))
+   let across = abs($gate - v(vtune))
    meas tran swing max across from=0 to=1.2n
    if swing > oxide
     let oxide = swing
    end
   end
-  foreach plate xcell0.platep xcell0.platen
-   let across = abs(v(xvco.xbank.gate0) - v(xvco.xbank.$plate))
+  foreach plate xcell0_platep xcell0_platen
+   let across = abs(gate0 - $plate)
    meas tran swing max across from=0 to=1.2n
    if swing > oxide
     let oxide = swing
    end
   end
-  foreach plate xcell1a.platep xcell1a.platen xcell1b.platep xcell1b.platen
-   let across = abs(v(xvco.xbank.gate1) - v(xvco.xbank.$plate))
+  foreach plate xcell1a_platep xcell1a_platen xcell1b_platep xcell1b_platen
+   let across = abs(gate1 - $plate)
    meas tran swing max across from=0 to=1.2n
    if swing > oxide
     let oxide = swing
    end
   end
-  foreach plate xcell2a.platep xcell2a.platen xcell2b.platep xcell2b.platen xcell2c.platep xcell2c.platen xcell2d.platep xcell2d.platen
-   let across = abs(v(xvco.xbank.gate2) - v(xvco.xbank.$plate))
+  foreach plate xcell2a_platep xcell2a_platen xcell2b_platep xcell2b_platen xcell2c_platep xcell2c_platen xcell2d_platep xcell2d_platen
+   let across = abs(gate2 - $plate)
    meas tran swing max across from=0 to=1.2n
    if swing > oxide
     let oxide = swing

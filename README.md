@@ -56,7 +56,45 @@ The specification names an accumulation-mode sg13_lv varactor. No kit device is 
 
 ## Results
 
-RESULTS_TABLE
+Two sets of figures are given. The extracted ones come from `signoff run signoff/baobab_tank.toml` of 2026-12-22 on this revision, with the pair, bank, varactor and tail DAC simulated from their extracted layouts and the buffer, line and rails as schematic. The schematic ones come from `signoff sim` of the same benches with `--schematic --samples 0` at each corner's own supplies (2026-12-22), for comparison. No figure comes from a model.
+
+| Row | Limit | Extracted | Schematic | Status |
+|---|---|---|---|---|
+| coverage_typical | at least 0 MHz | -8562 MHz (tt) | +2214 MHz (tt) | missed |
+| coverage | at least 0 MHz | -12253 MHz (ss_hot) | -2775 MHz (ss_hot), -625 MHz (ff_cold), +920 MHz (ss_cold) | missed |
+| coverage_supplies | at least 0 MHz | -12253 MHz (ss_hot, every supply low) | -2775 MHz (ss_hot at its own supplies) | missed |
+| coverage_mismatch | at least 0 MHz | -12192 MHz (ss_hot, sample 4) | not run | missed |
+| overlap | at least 0 MHz | +326 MHz (ss_hot) | +349 MHz (ss_hot) | met |
+| overlap_mismatch | at least 0 MHz | +639 MHz (tt, sample 2) | not run | met |
+| output_power | at least -12 dBm | -15.01 dBm (ss_hot) | -16.65 dBm (ss_hot), -8.48 dBm (tt) | missed |
+| output_power_supplies | at least -12 dBm | -15.01 dBm (ss_hot, every supply low) | -16.65 dBm (ss_hot at its own supplies) | missed |
+| startup | at most 1.5 ns | 1.413 ns (ss_hot, band 7) | 1.375 ns (ss_hot, band 7) | met |
+| power_total | at most 45 mW | 41.9 mW (tt, tail code 3) | 41.8 mW (tt, tail code 3) | met |
+| power_core | at most 14 mW | 12.4 mW (tt, tail code 3) | 12.2 mW (tt, tail code 3) | met |
+| oxide | at most 1.32 V | 1.276 V (ff_cold) | 1.220 V (tt) | met |
+| ladder_match | at most 2 % | 0.0011 % (ladder) | | met |
+| line_q | 19.6 to 20.4 | 20.000 (ladder) | | met |
+| pair_startup (vco_pair) | at most 1.5 ns | 1.236 ns (ss_hot) | | met |
+| bank_oxide (band_bank) | at most 1.32 V | 1.281 V (ff_cold) | | met |
+| varactor_oxide (varactor_pair) | at most 1.32 V | 1.175 V (ff_cold) | | met |
+| tail_power (tail_dac) | at most 14 mW | 11.77 mW (tt) | | met |
+| model_agreement, search | | not measured | | model not built |
+| logic_bench, logic_reset, logic_route, logic_slack_slow, logic_slack_fast | | not measured | | logic not built |
+| phase_noise, fom (stretch) | | not measured | | noise bench not built |
+
+On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (67.7 to 73.4 GHz at tt), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
+
+Pushing at tt, extracted, from the edges runs of the same sign-off run (each supply from one end of its 5 % to the other, the others at both ends):
+
+| Supply | Band 7 at 0.6 V | Band 0 at 0.2 V |
+|---|---|---|
+| vcc | +70 MHz/V | -81 MHz/V |
+| vctl | +70 MHz/V | +133 MHz/V |
+| vccbuf | +43 MHz/V | +94 MHz/V |
+
+The first cut's varactor bias was a divider of vctl and moved the frequency by -16.7 GHz/V. A band whose 0.6 V point sits 100 MHz from a neighbour's edge now keeps it across every legal supply.
+
+Every MOS on the tank keeps the kit's RF form in the extracted netlists that sign-off simulates, one line per finger, for example `X0 xcell1a_platen gate1 xcell1a_platep gnd sg13_lv_nmos ... w=4.5u l=0.13u pre_layout=0 rfmode=1` (band_bank) and `X0 vtune gatep vtune vtune sg13_lv_pmos ... w=1u l=0.13u pre_layout=0 rfmode=1` (varactor_pair), from `signoff extract`.
 
 ## Set-up and use
 
@@ -73,7 +111,19 @@ While working on one bench, `signoff sim signoff/baobab_tank.toml tuning --corne
 
 ## Benches
 
-BENCH_TABLE
+| Bench | What it runs | Rows | Time a run (one thread) |
+|---|---|---|---|
+| tuning | 24 transients of 0.6 ns at 0.1 ps: every band at vtune 0.2, 0.6 and 1.0 V, tail code 2 | coverage_typical, coverage, coverage_mismatch, overlap, overlap_mismatch, output_power | 22 min extracted, 8 min on the schematic |
+| edges | 5 transients of 0.6 ns: band 0 at both tune ends, band 7 at every tune | coverage_supplies, output_power_supplies | 6.5 min extracted |
+| startup | 3 ns at 0.5 ps from a 200 ps ramp of every supply and iref, with a seeded noise current across the tank | startup | 2.2 min extracted |
+| stress | tail code 3, bands 0 and 7, vtune 0.2 and 1.0 V, 1.2 ns from the 200 ps ramp | power_total, power_core, oxide | 3.1 min extracted |
+| line | ngspice AC on the generated ladder against the closed form | ladder_match, line_q | under 1 s |
+| pair_startup | the drawn pair on the line and rails with band 7's load, 3 ns from the ramp | pair_startup (vco_pair) | about 1 s |
+| bank_swing | the drawn bank driven at 0.35 V a side, every code, through the ramp | bank_oxide (band_bank) | about 27 s |
+| varactor_swing | the drawn varactor driven at the tank's swing, three tunes, settled and through the ramp | varactor_oxide (varactor_pair) | about 2 min |
+| tail_code | the drawn DAC at code 3 | tail_power (tail_dac) | under 1 s |
+
+Every deck runs gear integration at reltol 1e-3. The kit's RF form made gear at reltol 1e-4 take ten times the time steps (doc/notes/rf-form-time-steps.md). The times are wall times of single runs in a sign-off run that kept all 8 cores busy, so they are close to CPU times. `signoff run signoff/baobab_tank.toml` took 73 min of wall time on 8 cores in that run (2026-12-22), which is over the 30 min that CI aims at. Most of it is the 16 tuning runs on the extracted core, whose finger-by-finger RF devices cost about 2.5 times the schematic's time. The four block configurations take 1 to 3 min each.
 
 ## Layout of the repository
 
