@@ -205,7 +205,7 @@ not built yet or a row is still open in ``signoff/pending``.
      - The swing follows the tail current, and a smaller Leq and an
        AC-coupled buffer cost about 4 dB of output power.
      - serious
-     - The tail legs run about 5 mA at code 2 and the pair is Nx=3. The
+     - The tail legs run about 5.6 mA at code 2 and the pair is Nx=3. The
        swing is still short at ss_hot.
      - Rows output_power and output_power_supplies.
    * - DR-22

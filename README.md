@@ -4,7 +4,7 @@ baobab-tank is a 77 GHz LC voltage-controlled oscillator hard macro for the LO p
 
 The tank inductor is a shorted slow-wave coplanar stripline instead of a kit spiral. It is sized from Leq = Zc tan(beta l)/omega, and its Q comes from Zc tanh(gamma l) with alpha = alpha_DC + alpha_f sqrt(f/f0), following "Design of a 77-GHz LC-VCO With a Slow-Wave Coplanar Stripline-Based Inductor", Section III.A. The line is not drawn. It enters every simulation as a lumped RLGC ladder with a Q of 20 at 77 GHz, written by the `tankline` package (see doc/tank_line.md), and so do the tank rails that join it to the drawn blocks.
 
-Every MOS device that carries the tank's signal (the varactors, the band switches and their clamps) is simulated in the kit's RF form (`rfmode=1`) and drawn as the kit's RF cell. The pair, the bank, the varactor and the tail DAC are drawn from the kit's PCells, and sign-off simulates the core from their extracted netlists. The buffer, the line and the rails stay schematic. The real-number model and the band search logic are not built yet. What is still open is listed in `signoff/pending`, which CI prints, and this revision misses coverage at ss_hot and ff_cold and output power at ss_hot (see Results).
+Every MOS device that carries the tank's signal (the varactors, the band switches and their clamps) is simulated in the kit's RF form (`rfmode=1`) and drawn as the kit's RF cell. The pair, the bank, the varactor and the tail DAC are drawn from the kit's PCells, and sign-off simulates the core from their extracted netlists. The buffer, the line and the rails stay schematic. The real-number model and the band search logic are not built yet. What is still open is listed in `signoff/pending`, which CI prints. This revision misses coverage at every corner on the extracted core (and at ss_hot and ff_cold on the schematic), and output power at ss_hot (see Results).
 
 ## Block diagram
 
@@ -56,7 +56,7 @@ The specification names an accumulation-mode sg13_lv varactor. No kit device is 
 
 ## Results
 
-Two sets of figures are given. The extracted ones come from `signoff run signoff/baobab_tank.toml` of 2026-12-22 on this revision, with the pair, bank, varactor and tail DAC simulated from their extracted layouts and the buffer, line and rails as schematic. The schematic ones come from `signoff sim` of the same benches with `--schematic --samples 0` at each corner's own supplies (2026-12-22), for comparison. No figure comes from a model.
+Two sets of figures are given. The extracted ones come from `signoff run signoff/baobab_tank.toml` of 2026-12-22 on this revision, with the pair, bank, varactor and tail DAC simulated from their extracted layouts and the buffer, line and rails as schematic. The schematic ones come from `signoff sim` runs of the same benches with every block as schematic (no mismatch, each corner's own supplies, 2026-12-22), with a bank that still had 1 um plate clamps. They are a comparison, not sign-off figures. No figure comes from a model.
 
 | Row | Limit | Extracted | Schematic | Status |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ Pushing at tt, extracted, from the edges runs of the same sign-off run (each sup
 | vctl | +70 MHz/V | +133 MHz/V |
 | vccbuf | +43 MHz/V | +94 MHz/V |
 
-The first cut's varactor bias was a divider of vctl and moved the frequency by -16.7 GHz/V. A band whose 0.6 V point sits 100 MHz from a neighbour's edge now keeps it across every legal supply.
+The first cut's varactor bias was a divider of vctl and moved the frequency by -16.7 GHz/V. Over the full supply ranges the edges now move by about 40 MHz at most.
 
 Every MOS on the tank keeps the kit's RF form in the extracted netlists that sign-off simulates, one line per finger, for example `X0 xcell1a_platen gate1 xcell1a_platep gnd sg13_lv_nmos ... w=4.5u l=0.13u pre_layout=0 rfmode=1` (band_bank) and `X0 vtune gatep vtune vtune sg13_lv_pmos ... w=1u l=0.13u pre_layout=0 rfmode=1` (varactor_pair), from `signoff extract`.
 
