@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all deps bands test pytest signoff blocks plots clean
+.PHONY: all deps bands test pytest signoff blocks crossings tailcodes drift plots clean
 
 all: deps $(GENERATED) $(LAYOUTS)
 
@@ -66,6 +66,30 @@ blocks: all
 	$(PYTHON) blocks/varactor_run.py
 	$(PYTHON) blocks/tank_run.py
 	$(PYTHON) blocks/kick_size.py
+
+# each drawn block's bench at the crossings, recorded in doc/crossings.md, outside CI
+CROSSING_JOBS ?= 3
+
+crossings: all
+	$(PYTHON) blocks/crossings.py -j $(CROSSING_JOBS) --out build/crossings
+
+# tuning bench sweeps, recorded in doc/blocks/, outside CI. VIEW=schematic runs the
+# schematics and needs no layouts. A run takes about 22 min on one core extracted and 8 min
+# on the schematic. tailcodes makes 16 runs, one code after another with its four corners
+# in parallel, so JOBS above 4 gains nothing there. drift makes 6 runs on JOBS cores.
+VIEW ?= extracted
+JOBS ?= 2
+CODES ?= 0,1,2,3
+CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+TEMPS ?= -40,0,27,60,90,125
+SWEEP_INPUTS := deps build/tank_line.sp build/tank_bus.sp build/buffer_stubs.sp
+SWEEP_INPUTS += $(if $(filter schematic,$(VIEW)),,$(LAYOUTS))
+
+tailcodes: $(SWEEP_INPUTS)
+	$(PYTHON) blocks/tail_codes.py --view $(VIEW) -j $(JOBS) --codes $(CODES) --corners $(CORNERS)
+
+drift: $(SWEEP_INPUTS)
+	$(PYTHON) blocks/drift.py --view $(VIEW) -j $(JOBS) --temps=$(TEMPS)
 
 # the layout picture of the README, committed
 plots: $(LAYOUTS)

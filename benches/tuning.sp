@@ -1,8 +1,13 @@
-* baobab-tank tuning: every band code at vtune 0.2, 0.6 and 1.0 V, tail code 2
+* baobab-tank tuning: every band code at vtune 0.2, 0.6 and 1.0 V, tail code 2 by default
 
 .include circuits/vco_top.sp
 
 .param pb2=0 pb1=0 pb0=0 pvt=600
+
+* tail code bits, code 2
+* signoff writes --at parameters again after the deck and ngspice keeps the last
+* definition, so signoff sim --at ptail1=0 --at ptail0=1 runs code 1
+.param ptail1=1 ptail0=0
 
 * supplies
 vcc vcc 0 {vdd}
@@ -16,9 +21,9 @@ vband1 band1_drive 0 {pb1*vctl}
 rband1 band1_drive band1 1k
 vband0 band0_drive 0 {pb0*vctl}
 rband0 band0_drive band0 1k
-vtail1 tail1_drive 0 {vctl}
+vtail1 tail1_drive 0 {ptail1*vctl}
 rtail1 tail1_drive tail1 1k
-vtail0 tail0_drive 0 0
+vtail0 tail0_drive 0 {ptail0*vctl}
 rtail0 tail0_drive tail0 1k
 vtune vtune_drive 0 {pvt/1000}
 rtune vtune_drive vtune 1k

@@ -109,6 +109,10 @@ make test     # pytest, then signoff run, whole, on each configuration in signof
 
 While working on one bench, `signoff sim signoff/baobab_tank.toml tuning --corner tt` runs it at one corner (add `--schematic` to skip the layouts).
 
+`make crossings` runs each drawn block's own bench at the crossings of process, passives, temperature and supplies, from the extracted layouts, and writes doc/crossings.md. It takes about 11 min on 3 cores, and `CROSSING_JOBS=N` sets the cores.
+
+Two sweeps of the tuning bench run outside CI and write their own pages. `make tailcodes` runs it at every tail code and corner (doc/blocks/tail_codes.md), and `make drift` runs it at tt from -40 to 125 C (doc/blocks/drift.md). Both use the extracted layouts unless `VIEW=schematic` is given, and `JOBS=N` sets the cores (2 by default). CODES, CORNERS and TEMPS narrow a sweep, for example `make tailcodes VIEW=schematic CODES=2,3 CORNERS=tt`.
+
 ## Benches
 
 | Bench | What it runs | Rows | Time a run (one thread) |
@@ -135,5 +139,6 @@ Every deck runs gear integration at reltol 1e-3. The kit's RF form made gear at 
 | tankline/ | the line module (closed form, ladders, SPICE writer) |
 | blocks/ | block runs, recorded in doc/blocks/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | each drawn block's configuration at the crossings, run outside CI by `make crossings` (doc/crossings.md) |
 | tests/ | pytest tests, their cases, and the planted faults |
 | doc/ | design review, tank line, block runs, and notes on each design failure |
