@@ -30,7 +30,9 @@ BLOCKS = {
         {2: ["alter vtune dc = 0.2"], 6: ["alter vtune dc = 0.6"], 10: ["alter vtune dc = 1.0"]},
     ),
     "vco_buffer": (
-        ["vbuf vccbuf 0 {vbuf}", "xblock tp tn outp outn vccbuf 0 vco_buffer", "rp outp 0 50", "rn outn 0 50"],
+        ["vbuf vccbuf 0 {vbuf}", "iref 0 iref 200u", "xqref iref iref eref 0 npn13G2 Nx=1",
+         "xrref eref 0 0 rppd w=2u l=4.36u", "xblock tp tn outp outn iref vccbuf 0 vco_buffer",
+         "rp outp 0 50", "rn outn 0 50"],
         {0: []},
     ),
     "vco_pair": (

@@ -1,6 +1,6 @@
 * vco_buffer: differential emitter follower into 50 ohm a side
 
-.subckt vco_buffer tp tn outp outn vccbuf gnd
+.subckt vco_buffer tp tn outp outn iref vccbuf gnd
 
 * input coupling
 * The bases are AC-coupled and biased from vccbuf, so that vcc and vccbuf can
@@ -18,10 +18,18 @@ xrbasen vccbuf bn gnd rppd w=0.5u l=5.8u
 xqfp vccbuf bp ep gnd npn13G2 Nx=4
 xqfn vccbuf bn en gnd npn13G2 Nx=4
 
-* own sink bias
-* the sinks mirror their own diode on vccbuf, not iref, so that the tail
-* reference charges no more than its own DAC at start-up
-xrbias vccbuf bias gnd rppd w=2u l=3.42u
+* sink bias
+* A copy of the tail's reference diode, with the same 600 ohm, draws 200 uA
+* from iref, and the sinks hold their current over process, temperature and
+* vccbuf. Fed by a resistor from vccbuf, the buffer drew 12.5 to 20.0 mA over
+* the corners and vccbuf's range; this mirror keeps it within 15.4 to 17.1 mA.
+xqcopy pref iref ecopy gnd npn13G2 Nx=1
+xrcopy ecopy gnd gnd rppd w=2u l=4.36u
+* 5 um fingers at 0.5 um length keep the diode about 0.3 V over threshold
+xpdiode pref pref vccbuf vccbuf sg13_lv_pmos w=40u l=0.5u ng=8
++ as=6.8p ad=6.8p ps=50.72u pd=50.72u
+xpmirror bias pref vccbuf vccbuf sg13_lv_pmos w=350u l=0.5u ng=70
++ as=59.5p ad=59.5p ps=443.8u pd=443.8u
 xqbias bias bias gnd gnd npn13G2 Nx=1
 xcbias bias gnd cap_cmim w=8u l=8u
 

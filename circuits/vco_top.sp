@@ -16,6 +16,6 @@ xvaractor varactorp varactorn vtune vbias gnd varactor_pair
 xtail tail vbias iref tail1 tail0 vcc vctl gnd tail_dac
 
 * output
-xbuffer bufferp buffern outp outn vccbuf gnd vco_buffer
+xbuffer bufferp buffern outp outn iref vccbuf gnd vco_buffer
 
 .ends vco_top

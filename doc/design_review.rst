@@ -127,7 +127,9 @@ not built yet or a row is still open in ``signoff/pending``.
        at 1.71 V forward-bias the followers' base-collector junctions.
      - serious
      - The bases are AC-coupled by 200 fF and biased from vccbuf through
-       3 kohm.
+       3 kohm. The sinks mirror a 200 uA copy of the tail reference through
+       a pmos mirror on vccbuf, so their current holds over the corners
+       and vccbuf.
      - Rows coverage_supplies and output_power_supplies.
    * - DR-11
      - Each tail code step moves the frequency by 0.6 to 1.0 GHz.
