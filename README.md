@@ -28,7 +28,7 @@ Every MOS device that carries the tank's signal (the varactors, the band switche
 | varactor_pair | circuits/varactor_pair.sp | 12 cells a side of sg13_lv_pmos in inversion (three 1 um fingers, RF form), coupling cap_cmim, 2 kohm gate resistors to vbias, npn13G2 gate clamps, vbias filter | yes |
 | band_bank | circuits/band_bank.sp | 3-bit bank of cap_cmim units (1, 2 and 4) switched by sg13_lv_nmos in the RF form, follower-held plate bias, bit drivers on vctl | yes |
 | tail_dac | circuits/tail_dac.sp | 2-bit npn13G2 mirror DAC from iref, and the vbias reference (a 50 uA part of iref mirrored by sg13_lv_pmos into 1.8 kohm of rppd) | yes |
-| vco_buffer | circuits/vco_buffer.sp | differential emitter follower on vccbuf, bases AC-coupled and biased from vccbuf, series line and shorted stub into 50 ohm | no |
+| vco_buffer | circuits/vco_buffer.sp | differential emitter follower on vccbuf, bases AC-coupled and biased from vccbuf, sinks mirrored from iref, series line and shorted stub into 50 ohm | no |
 | tank_line, tank_bus, buffer_series_line, buffer_shunt_stub | build/ (generated) | RLGC ladders written by `python3 -m tankline` | no, modelled |
 | vco_top | circuits/vco_top.sp | the macro, included by the benches | |
 
