@@ -15,7 +15,8 @@ from blocks import tuning_sweep as sweep  # noqa: E402
 from blocks.tuning_sweep import MeasureError, vcomeas  # noqa: E402
 
 SCRIPT = "blocks/drift.py"
-DOCUMENT = ROOT / "doc" / "blocks" / "drift.md"
+DOCUMENTS = {"extracted": ROOT / "doc" / "blocks" / "drift.md",
+             "schematic": ROOT / "doc" / "blocks" / "drift_schematic.md"}
 BUILD = ROOT / "build" / "drift"
 CORNER = "tt"
 TEMPS = (-40, 0, 27, 60, 90, 125)
@@ -286,10 +287,11 @@ def main(argv=None):
     except MeasureError as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
-    DOCUMENT.parent.mkdir(parents=True, exist_ok=True)
-    DOCUMENT.write_text(text)
+    document = DOCUMENTS[args.view]
+    document.parent.mkdir(parents=True, exist_ok=True)
+    document.write_text(text)
     print(text)
-    print(f"wrote {sweep.shown(DOCUMENT)}")
+    print(f"wrote {sweep.shown(document)}")
     return 0
 
 

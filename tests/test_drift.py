@@ -217,7 +217,7 @@ def test_temperature_of_every_transient_is_checked():
 
 def test_script_fails_on_a_missing_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(drift, "BUILD", tmp_path)
-    monkeypatch.setattr(drift, "DOCUMENT", tmp_path / "drift.md")
+    monkeypatch.setattr(drift, "DOCUMENTS", {"schematic": tmp_path / "drift.md"})
     monkeypatch.setattr(tuning_sweep, "run_frequencies", lambda folder: {})
     folder = tmp_path / "schematic" / "spec" / "tuning" / "tt_temp_27.0"
     folder.mkdir(parents=True)

@@ -20,7 +20,7 @@ The rails add 15.0 fF of their own between the strips, about 30 fF a side (line 
 | varactor_pair | vtune 0.6 V | ss_hot | 61.8 | 7.4 |
 | varactor_pair | vtune 1.0 V | ss_hot | 68.2 | 9.3 |
 | vco_buffer |  | tt | 11.0 | 2.3 |
-| vco_buffer |  | ss_hot | 12.7 | 2.1 |
+| vco_buffer |  | ss_hot | 12.8 | 2.2 |
 | vco_pair |  | tt | 76.2 | -1.0 |
 | vco_pair |  | ss_hot | 80.8 | -1.8 |
 
