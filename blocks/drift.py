@@ -287,11 +287,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
-    document = DOCUMENTS[args.view]
-    document.parent.mkdir(parents=True, exist_ok=True)
-    document.write_text(text)
-    print(text)
-    print(f"wrote {sweep.shown(document)}")
+    sweep.write_document(DOCUMENTS[args.view], text)
     return 0
 
 

@@ -234,10 +234,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"tail_codes: {error}", file=sys.stderr)
         return 1
-    DOCUMENT.parent.mkdir(parents=True, exist_ok=True)
-    DOCUMENT.write_text(text)
-    print(text)
-    print(f"wrote {sweep.shown(DOCUMENT)}")
+    sweep.write_document(DOCUMENT, text)
     return 0
 
 

@@ -240,3 +240,10 @@ def run_frequencies(folder):
     return {band: {millivolts: points[band, millivolts]["frequency"] for millivolts in VTUNE_MV}
             for band in BANDS}
 
+
+
+def write_document(document, text):
+    document.parent.mkdir(parents=True, exist_ok=True)
+    document.write_text(text)
+    print(text)
+    print(f"wrote {shown(document)}")
