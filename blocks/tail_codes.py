@@ -2,6 +2,7 @@
 """Tail code sweep: band margins, output power and frequency shift of the tuning bench at every tail code and corner."""
 
 import argparse
+import math
 import pathlib
 import sys
 
@@ -83,19 +84,25 @@ def collect(view, codes, corners):
                 check_tail_drive(solutions, code, runs[folder]["vctl"])
             except MeasureError as error:
                 raise MeasureError(f"{sweep.shown(folder)}: {error}") from None
-            frequencies = sweep.run_frequencies(folder)
-            results[corner, code] = {
-                **sweep.run_figures(folder),
-                "centre": {band: frequencies[band][sweep.CENTRE_MV] for band in sweep.BANDS},
-                "folder": sweep.shown(folder),
-            }
+            points, dead = sweep.run_points(folder)
+            centre = {band: points[band, sweep.CENTRE_MV]["frequency"]
+                      for band in sweep.BANDS if (band, sweep.CENTRE_MV) in points}
+            figures = {} if dead else sweep.run_figures(folder)
+            results[corner, code] = {**figures, "dead": dead, "centre": centre, "folder": sweep.shown(folder)}
     return results
+
+
+def dead_text(dead):
+    where = ", ".join(f"band {band} at {millivolts / 1000:.1f} V" for band, millivolts in dead)
+    return f"no oscillation at {len(dead)} of {len(sweep.BANDS) * len(sweep.VTUNE_MV)} points ({where})"
 
 
 # document
 
 def report(results, view, codes, corners, command):
-    coverage = {key: figures["coverage_margin_mhz"] for key, figures in results.items()}
+    # a code that does not oscillate everywhere keeps no coverage
+    coverage = {key: -math.inf if figures["dead"] else figures["coverage_margin_mhz"]
+                for key, figures in results.items()}
     keeping = covering_codes(coverage, corners, codes)
     partial = tuple(codes) != CODES or tuple(corners) != CORNERS
 
@@ -132,8 +139,11 @@ def report(results, view, codes, corners, command):
     for corner in corners:
         for code in codes:
             figures = results[corner, code]
-            lines.append(f"| {corner} | {code} | {figures['coverage_margin_mhz']:.1f} | "
-                         f"{figures['overlap_margin_mhz']:.1f} | {figures['pout_min_dbm']:.2f} |")
+            if figures["dead"]:
+                lines.append(f"| {corner} | {code} | {dead_text(figures['dead'])} | not measured | not measured |")
+            else:
+                lines.append(f"| {corner} | {code} | {figures['coverage_margin_mhz']:.1f} | "
+                             f"{figures['overlap_margin_mhz']:.1f} | {figures['pout_min_dbm']:.2f} |")
     where = "every corner run" if len(corners) > 1 else corners[0]
     if not keeping:
         named = "No code keeps"
@@ -158,13 +168,22 @@ def report(results, view, codes, corners, command):
         "|---|---|---|---|---|---|",
     ]
     for corner in corners:
-        shifts = {band: code_shifts({code: results[corner, code]["centre"][band] for code in codes})
-                  for band in SHIFT_BANDS}
+        shifts = {band: code_shifts({code: results[corner, code]["centre"][band] for code in codes
+                                     if band in results[corner, code]["centre"]})
+                  for band in SHIFT_BANDS if band in results[corner, OPERATING_CODE]["centre"]}
         for code in codes:
             cells = []
             for band in SHIFT_BANDS:
-                frequency = results[corner, code]["centre"][band]
-                shift = "reference" if code == OPERATING_CODE else f"{shifts[band][code] / 1e6:.0f}"
+                frequency = results[corner, code]["centre"].get(band)
+                if frequency is None:
+                    cells += ["no oscillation", "not measured"]
+                    continue
+                if code == OPERATING_CODE:
+                    shift = "reference"
+                elif band in shifts:
+                    shift = f"{shifts[band][code] / 1e6:.0f}"
+                else:
+                    shift = "not measured"
                 cells += [f"{frequency / 1e9:.3f}", shift]
             lines.append(f"| {corner} | {code} | " + " | ".join(cells) + " |")
 

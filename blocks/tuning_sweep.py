@@ -241,6 +241,23 @@ def run_frequencies(folder):
             for band in BANDS}
 
 
+def run_points(folder):
+    """({(band, vtune mV): point}, [(band, vtune mV) where the oscillation died]) of one run.
+
+    A dead point is a result of the circuit and is returned; any other failure raises.
+    """
+    points, dead = {}, []
+    for band in BANDS:
+        for millivolts in VTUNE_MV:
+            path = pathlib.Path(folder) / f"tuning_b{band}_v{millivolts}.dat"
+            try:
+                points[band, millivolts] = vcomeas.measure_point(vcomeas.read_wrdata(path, columns=4))
+            except vcomeas.DeadOscillator:
+                dead.append((band, millivolts))
+            except MeasureError as error:
+                raise MeasureError(f"{shown(folder)}: band {band} vtune {millivolts / 1000:.1f} V: {error}") from None
+    return points, dead
+
 
 def write_document(document, text):
     document.parent.mkdir(parents=True, exist_ok=True)

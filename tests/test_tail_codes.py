@@ -3,6 +3,7 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -236,17 +237,20 @@ def fake_sweep(build, codes, corners, coverage=700.0):
                 f"coverage_margin_mhz = {coverage - 300 * code}\noverlap_margin_mhz = 50.0\npout_min_dbm = -9.5\n")
 
 
-def fake_frequencies(folder):
+# band 7 at 0.6 V dies at code 0 in the made-up runs
+def fake_points(folder):
     code = int(folder.parent.parent.parent.name.removeprefix("code"))
-    return {band: {mv: (82.0 - 0.5 * band - 0.2 * code - mv / 1000) * GHZ for mv in (200, 600, 1000)}
-            for band in range(8)}
+    dead = [(7, 600)] if code == 0 else []
+    points = {(band, mv): {"frequency": (82.0 - 0.5 * band - 0.2 * code - mv / 1000) * GHZ}
+              for band in range(8) for mv in (200, 600, 1000) if (band, mv) not in dead}
+    return points, dead
 
 
 @pytest.fixture
 def fake_build(tmp_path, monkeypatch):
     monkeypatch.setattr(tail_codes, "BUILD", tmp_path / "build")
     monkeypatch.setattr(tail_codes, "DOCUMENT", tmp_path / "tail_codes.md")
-    monkeypatch.setattr(tuning_sweep, "run_frequencies", fake_frequencies)
+    monkeypatch.setattr(tuning_sweep, "run_points", fake_points)
     return tmp_path
 
 
@@ -264,6 +268,40 @@ def test_script_writes_a_partial_document(fake_build):
     assert "The other corners (ss_hot, ss_cold and ff_cold) were not run" in text
     assert "| tt | 2 | 81.000 | reference | 77.500 | reference |" in text
     assert "| tt | 3 | 80.800 | -200 | 77.300 | -200 |" in text
+
+
+def test_script_records_a_code_that_does_not_oscillate(fake_build):
+    fake_sweep(fake_build / "build", [0, 2], ["tt"], coverage=900.0)
+    (fake_build / "build" / "schematic" / "code0" / "spec" / "tuning" / "tt" / "post.log").write_text(
+        "tuning_post: 1 of 24 points not measured, no figures\n")
+    argv = ["--view", "schematic", "--codes", "0,2", "--corners", "tt", "--no-sim"]
+    assert tail_codes.main(argv) == 0
+    text = (fake_build / "tail_codes.md").read_text()
+    assert "| tt | 0 | no oscillation at 1 of 24 points (band 7 at 0.6 V) | not measured | not measured |" in text
+    assert "| tt | 2 | 300.0 | 50.0 | -9.50 |" in text
+    assert "Code 2 keeps coverage" in text
+    # band 0 still runs at code 0, 0.4 GHz above code 2, so -200 MHz a step
+    assert "| tt | 0 | 81.400 | -200 | no oscillation | not measured |" in text
+
+
+def test_run_points_keep_dead_points_and_fail_on_others(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    time = np.linspace(0, 0.6e-9, 6001)
+    live = 0.4 * np.sin(2 * np.pi * 78e9 * time)
+    for band in range(8):
+        for mv in (200, 600, 1000):
+            swing = 0.01 if (band, mv) == (3, 1000) else 1.0
+            columns = np.column_stack([time, swing * live, 0.1 * swing * live, -0.1 * swing * live])
+            lines = [" time vd outp outn"] + [" " + " ".join(f"{value: .8e}" for value in row) for row in columns]
+            (folder / f"tuning_b{band}_v{mv}.dat").write_text("\n".join(lines) + "\n")
+    points, dead = tuning_sweep.run_points(folder)
+    assert dead == [(3, 1000)]
+    assert len(points) == 23
+    assert points[0, 600]["frequency"] == pytest.approx(78e9, rel=1e-3)
+    (folder / "tuning_b5_v200.dat").write_text(" time vd outp outn\n 0 garbled\n")
+    with pytest.raises(MeasureError, match="band 5 vtune 0.2 V"):
+        tuning_sweep.run_points(folder)
 
 
 def test_script_fails_on_a_missing_run(fake_build):
