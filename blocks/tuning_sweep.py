@@ -9,10 +9,12 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-if str(ROOT / "benches") not in sys.path:
-    sys.path.insert(0, str(ROOT / "benches"))
+for path in (ROOT, ROOT / "benches"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
 
 import vcomeas  # noqa: E402
+from tools import kitsim  # noqa: E402
 from vcomeas import MeasureError  # noqa: E402
 
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
@@ -22,6 +24,7 @@ BANDS = range(8)
 VTUNE_MV = (200, 600, 1000)
 CENTRE_MV = 600
 FIGURES = ("coverage_margin_mhz", "overlap_margin_mhz", "pout_min_dbm")
+LOCKED_CORNERS = tuple(kitsim.corners())
 VIEWS = {
     "extracted": "the extracted layouts of the four drawn blocks (the signoff sim default)",
     "schematic": "the schematics of every block (signoff sim --schematic)",
@@ -121,8 +124,20 @@ def _number(text, line):
     return value
 
 
-def run_folders(out):
+def folder_corner(name, corners):
+    """The corner of a signoff run folder, named CORNER or CORNER_SETTINGS.
+
+    The deck's title gives only the process (ss for both ss_hot and ss_cold), so the folder decides.
+    """
+    for corner in sorted(corners, key=len, reverse=True):
+        if name == corner or name.startswith(corner + "_"):
+            return corner
+    raise MeasureError(f"run folder {name!r} names none of the corners {', '.join(sorted(corners))}")
+
+
+def run_folders(out, corners=None):
     """{run folder: deck settings} for every run of the bench under a signoff sim --out folder."""
+    corners = list(corners or LOCKED_CORNERS)
     base = pathlib.Path(out) / "spec" / BENCH
     folders = sorted(path for path in base.glob("*") if path.is_dir()) if base.is_dir() else []
     if not folders:
@@ -133,9 +148,11 @@ def run_folders(out):
         if not deck.is_file():
             raise MeasureError(f"{folder}: no run.sp")
         try:
-            found[folder] = deck_settings(deck.read_text(errors="replace"))
+            settings = deck_settings(deck.read_text(errors="replace"))
+            settings["corner"] = folder_corner(folder.name, corners)
         except MeasureError as error:
             raise MeasureError(f"{deck}: {error}") from None
+        found[folder] = settings
     return found
 
 

@@ -134,9 +134,12 @@ not built yet or a row is still open in ``signoff/pending``.
    * - DR-11
      - Each tail code step moves the frequency by 0.6 to 1.0 GHz.
      - serious
-     - Code 2 is the operating code and the rows hold there.
-     - The make target of the tuning bench at every tail code is not built
-       yet (listed as pending).
+     - Code 2 is the operating code and the rows hold there. On the
+       extracted core codes 0 and 1 move the 0.6 V frequency by at most
+       113 MHz a step from code 2, and code 3 by up to 826 MHz (band 0 at
+       ff_cold), more than the overlap margin. Code 0 does not oscillate in
+       bands 5 to 7 at ss_hot.
+     - ``make tailcodes`` (doc/blocks/tail_codes.md), outside CI.
    * - DR-12
      - During start-up the coupling caps lift the varactor gate to 1.33 V
        across the oxide, which a settled stress run never sees.

@@ -309,3 +309,14 @@ def test_script_fails_on_a_missing_run(fake_build):
     argv = ["--view", "schematic", "--codes", "2,3", "--corners", "tt", "--no-sim"]
     assert tail_codes.main(argv) == 1
     assert not (fake_build / "tail_codes.md").exists()
+
+
+def test_folder_names_the_corner_that_the_title_does_not():
+    corners = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert tuning_sweep.folder_corner("ss_hot_ptail0_0.0_ptail1_0.0", corners) == "ss_hot"
+    assert tuning_sweep.folder_corner("ss_cold", corners) == "ss_cold"
+    assert tuning_sweep.folder_corner("tt_temp_-40.0", corners) == "tt"
+    with pytest.raises(MeasureError, match="names none of the corners"):
+        tuning_sweep.folder_corner("ss_ptail0_0.0", corners)
+    with pytest.raises(MeasureError, match="names none of the corners"):
+        tuning_sweep.folder_corner("ttx", corners)
