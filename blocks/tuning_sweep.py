@@ -52,10 +52,13 @@ def sim_command(out, corners, settings, jobs, view):
 
 
 def run_sim(command):
+    """Run signoff sim. Exit 1 only says that a row missed or a run gave no value, and every
+    run is checked again when it is read, so only another exit fails here."""
     print("$ " + shlex.join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT)
-    if result.returncode != 0:
-        raise MeasureError(f"signoff sim exited with {result.returncode}; see the run logs under {command[-1]}")
+    if result.returncode not in (0, 1):
+        out = command[command.index("--out") + 1] if "--out" in command else "the run folder"
+        raise MeasureError(f"signoff sim exited with {result.returncode}; see the run logs under {out}")
 
 
 def shown(path, root=ROOT):

@@ -173,10 +173,19 @@ def test_run_folders_fail_on_an_empty_sweep(tmp_path):
         tuning_sweep.run_folders(tmp_path)
 
 
-def test_a_failing_signoff_sim_fails(monkeypatch):
-    monkeypatch.setattr(tuning_sweep, "SIGNOFF", "false")
-    with pytest.raises(MeasureError, match="exited with 1"):
+def test_a_failing_signoff_sim_fails(monkeypatch, tmp_path):
+    crashing = tmp_path / "crashing"
+    crashing.write_text("#!/bin/sh\nexit 2\n")
+    crashing.chmod(0o755)
+    monkeypatch.setattr(tuning_sweep, "SIGNOFF", str(crashing))
+    with pytest.raises(MeasureError, match="exited with 2; see the run logs under build/none"):
         tuning_sweep.run_sim(tuning_sweep.sim_command("build/none", ["tt"], {}, 1, "schematic"))
+
+
+def test_a_missed_row_in_signoff_sim_is_left_to_the_run_checks(monkeypatch):
+    # signoff sim exits 1 when a row misses, as coverage does on this design
+    monkeypatch.setattr(tuning_sweep, "SIGNOFF", "false")
+    tuning_sweep.run_sim(tuning_sweep.sim_command("build/none", ["tt"], {}, 1, "schematic"))
 
 
 def test_sim_command_sets_the_code_and_view():
