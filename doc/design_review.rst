@@ -152,9 +152,11 @@ not built yet or a row is still open in ``signoff/pending``.
      - A band found at 27 C drifts by 22 to 30 MHz/K and misses 79.5 GHz at
        125 C.
      - serious for the system
-     - The search runs at the operating temperature. The drift run and the
-       datasheet's temperature window are not built yet.
-     - Listed as pending.
+     - The search runs at the operating temperature. On the extracted core
+       every band drifts by -15.9 to -16.6 MHz/K at 0.6 V tune, and no band
+       reaches 79.5 GHz at 27 C, so the window is given on the schematic.
+     - ``make drift`` (doc/blocks/drift.md) and ``make drift VIEW=schematic``
+       (doc/blocks/drift_schematic.md), outside CI.
    * - DR-14
      - The tank wiring between the line and the drawn cells is in no budget,
        and RC extraction gives it no inductance.
