@@ -154,7 +154,9 @@ not built yet or a row is still open in ``signoff/pending``.
      - serious for the system
      - The search runs at the operating temperature. On the extracted core
        every band drifts by -15.9 to -16.6 MHz/K at 0.6 V tune, and no band
-       reaches 79.5 GHz at 27 C, so the window is given on the schematic.
+       reaches 79.5 GHz at 27 C. On the schematic the bands drift by -19.2
+       to -21.8 MHz/K, and band 2, found at 27 C, holds 79.5 GHz from -40
+       to 125 C.
      - ``make drift`` (doc/blocks/drift.md) and ``make drift VIEW=schematic``
        (doc/blocks/drift_schematic.md), outside CI.
    * - DR-14
