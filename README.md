@@ -82,7 +82,7 @@ Two sets of figures are given. The extracted ones come from `signoff run signoff
 | logic_bench, logic_reset, logic_route, logic_slack_slow, logic_slack_fast | | not measured | | logic not built |
 | phase_noise, fom (stretch) | | not measured | | noise bench not built |
 
-On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (67.7 to 73.4 GHz at tt), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
+On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (67.7 to 73.4 GHz at tt), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. A line shortened to 13.5 pH centres the extracted range at tt (76.78 to 83.23 GHz in an edges run), but at those frequencies band 7 no longer starts at ss_hot, so the line stays at 22 pH. The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
 
 Pushing at tt, extracted, from the edges runs of the same sign-off run (each supply from one end of its 5 % to the other, the others at both ends):
 
@@ -109,9 +109,18 @@ make test     # pytest, then signoff run, whole, on each configuration in signof
 
 While working on one bench, `signoff sim signoff/baobab_tank.toml tuning --corner tt` runs it at one corner (add `--schematic` to skip the layouts).
 
-`make crossings` runs each drawn block's own bench at the crossings of process, passives, temperature and supplies, from the extracted layouts, and writes doc/crossings.md. It takes about 11 min on 3 cores, and `CROSSING_JOBS=N` sets the cores.
+## Runs outside CI
 
-Two sweeps of the tuning bench run outside CI and write their own pages. `make tailcodes` runs it at every tail code and corner (doc/blocks/tail_codes.md), and `make drift` runs it at tt from -40 to 125 C (doc/blocks/drift.md). Both use the extracted layouts unless `VIEW=schematic` is given, and `JOBS=N` sets the cores (2 by default). CODES, CORNERS and TEMPS narrow a sweep, for example `make tailcodes VIEW=schematic CODES=2,3 CORNERS=tt`.
+Three recorded runs go beyond the rows, and each writes its own page. They were run on 2026-12-23 on this circuit, from the extracted layouts unless a line says schematic.
+
+| Command | Page | What it found |
+|---|---|---|
+| `make crossings` | doc/crossings.md | Each drawn block's bench at ff at 125 C and 1.71 V, at cap and res wcs with ff and hbt bcs, at cap and res bcs with ss and hbt wcs, and with each supply at the other end from the rest. 27 cases pass. The tail DAC draws 14.05 mW at code 3 at ff with cap and res wcs, against the 14 mW that the specification sets at tt. |
+| `make tailcodes` | doc/blocks/tail_codes.md | The tuning bench at every tail code and corner. Codes 0 and 1 move the 0.6 V frequency by at most 113 MHz a step from code 2, and code 3 by up to 826 MHz (band 0, ff_cold). Code 0 does not oscillate in bands 5 to 7 at ss_hot. Code 3 gives the most output power (-13.29 dBm at ss_hot). No code keeps coverage at every corner. |
+| `make drift` | doc/blocks/drift.md | The tuning bench at tt from -40 to 125 C. Every band drifts by -15.9 to -16.6 MHz/K at 0.6 V tune. No band reaches 79.5 GHz at 27 C, so there is no temperature window on the extracted core. |
+| `make drift VIEW=schematic` | doc/blocks/drift_schematic.md | On the schematic the bands drift by -19.2 to -21.8 MHz/K, and band 2, which a search at 27 C picks, holds 79.5 GHz from -40 to 125 C. |
+
+`CROSSING_JOBS=N` (3 by default) and `JOBS=N` (2 by default) set the cores. CODES, CORNERS and TEMPS narrow a sweep, for example `make tailcodes VIEW=schematic CODES=2,3 CORNERS=tt`. A tuning run takes about 22 min on one core extracted, so the full tail-code sweep is 16 of them and the drift sweep 6. The crossing configurations live in crossings/, outside signoff/, so CI does not run them. They copy the blocks' locked corners and rows rather than include the locked limits files, so they run with `--only spec` and are no sign-off.
 
 ## Benches
 
