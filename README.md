@@ -111,7 +111,7 @@ While working on one bench, `signoff sim signoff/baobab_tank.toml tuning --corne
 
 ## Runs outside CI
 
-Three recorded runs go beyond the rows, and each writes its own page. They were run on 2026-12-23 from the extracted layouts unless a line says schematic. The tuning sweeps ran with an earlier sink bias of the buffer (200 uA from iref in place of 600 uA). The tuning bench starts from its DC operating point, where the two differ by about 4 % of the buffer's current, so the sweeps' frequencies hold for this circuit and their output powers within about 0.3 dB. The crossing benches contain no buffer.
+Three recorded runs go beyond the rows, and each writes its own page. They were run on 2026-12-23 from the extracted layouts unless a line says schematic. The tuning sweeps ran with an earlier sink bias of the buffer (200 uA from iref in place of 600 uA). The tuning bench starts from its DC operating point, where the two differ by about 4 % of the buffer's current, so the sweeps' output powers may differ slightly from this circuit's (see Results for the sign-off figures). The crossing benches contain no buffer.
 
 | Command | Page | What it found |
 |---|---|---|
