@@ -19,19 +19,17 @@ xqfp vccbuf bp ep gnd npn13G2 Nx=4
 xqfn vccbuf bn en gnd npn13G2 Nx=4
 
 * sink bias
-* Three copies of the tail's reference transistor, with a third of its 600 ohm,
-* draw 600 uA from iref, and the sinks hold their current over process,
-* temperature and vccbuf. Fed by a resistor from vccbuf, the buffer drew 12.5 to
-* 20.0 mA over the corners and vccbuf's range; this mirror keeps it within 15.7
-* to 17.9 mA.
-xqcopy pref iref ecopy gnd npn13G2 Nx=3
-xrcopy ecopy gnd gnd rppd w=6u l=4.36u
-* 0.25 um length keeps the mirror's gate charge small enough that 600 uA settles
-* it within 1 ns of the supply ramp; at 0.5 um and 200 uA it took over 4 ns
-xpdiode pref pref vccbuf vccbuf sg13_lv_pmos w=60u l=0.25u ng=12
-+ as=10.2p ad=10.2p ps=76.08u pd=76.08u
-xpmirror bias pref vccbuf vccbuf sg13_lv_pmos w=175u l=0.25u ng=35
-+ as=29.75p ad=29.75p ps=221.9u pd=221.9u
+* A copy of the tail's reference diode, with the same 600 ohm, draws 200 uA
+* from iref, and the sinks hold their current over process, temperature and
+* vccbuf. Fed by a resistor from vccbuf, the buffer drew 12.5 to 20.0 mA over
+* the corners and vccbuf's range; this mirror keeps it within 15.4 to 17.1 mA.
+xqcopy pref iref ecopy gnd npn13G2 Nx=1
+xrcopy ecopy gnd gnd rppd w=2u l=4.36u
+* 5 um fingers at 0.5 um length keep the diode about 0.3 V over threshold
+xpdiode pref pref vccbuf vccbuf sg13_lv_pmos w=40u l=0.5u ng=8
++ as=6.8p ad=6.8p ps=50.72u pd=50.72u
+xpmirror bias pref vccbuf vccbuf sg13_lv_pmos w=350u l=0.5u ng=70
++ as=59.5p ad=59.5p ps=443.8u pd=443.8u
 xqbias bias bias gnd gnd npn13G2 Nx=1
 xcbias bias gnd cap_cmim w=8u l=8u
 

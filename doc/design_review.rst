@@ -129,7 +129,8 @@ not built yet or a row is still open in ``signoff/pending``.
      - The bases are AC-coupled by 200 fF and biased from vccbuf through
        3 kohm. The sinks mirror a 200 uA copy of the tail reference through
        a pmos mirror on vccbuf, so their current holds over the corners
-       and vccbuf.
+       and vccbuf. That bias takes over 4 ns to settle after the ramp,
+       which is listed as pending.
      - Rows coverage_supplies and output_power_supplies.
    * - DR-11
      - Each tail code step moves the frequency by 0.6 to 1.0 GHz.

@@ -56,22 +56,22 @@ The specification names an accumulation-mode sg13_lv varactor. No kit device is 
 
 ## Results
 
-Two sets of figures are given. The extracted ones come from `signoff run signoff/baobab_tank.toml` of 2026-12-22 on this revision, with the pair, bank, varactor and tail DAC simulated from their extracted layouts and the buffer, line and rails as schematic. The schematic ones come from `signoff sim` runs of the same benches with every block as schematic (no mismatch, each corner's own supplies, 2026-12-22), with a bank that still had 1 um plate clamps. They are a comparison, not sign-off figures. No figure comes from a model.
+Two sets of figures are given. The extracted ones of the baobab_tank rows come from the clean-clone CI run of 2026-12-23 on this circuit (`.ci/run`, 4622 s), and those of the four block rows from `signoff run` of each block's configuration of 2026-12-22 on the same blocks, with the pair, bank, varactor and tail DAC simulated from their extracted layouts and the buffer, line and rails as schematic. The schematic ones come from `signoff sim` runs of the same benches with every block as schematic (no mismatch, each corner's own supplies, 2026-12-22), with a bank that still had 1 um plate clamps and a buffer whose sinks were fed by a resistor from vccbuf. They are a comparison, not sign-off figures. No figure comes from a model.
 
 | Row | Limit | Extracted | Schematic | Status |
 |---|---|---|---|---|
-| coverage_typical | at least 0 MHz | -8562 MHz (tt) | +2214 MHz (tt) | missed |
-| coverage | at least 0 MHz | -12253 MHz (ss_hot) | -2775 MHz (ss_hot), -625 MHz (ff_cold), +920 MHz (ss_cold) | missed |
-| coverage_supplies | at least 0 MHz | -12253 MHz (ss_hot, every supply low) | -2775 MHz (ss_hot at its own supplies) | missed |
-| coverage_mismatch | at least 0 MHz | -12192 MHz (ss_hot, sample 4) | not run | missed |
-| overlap | at least 0 MHz | +326 MHz (ss_hot) | +349 MHz (ss_hot) | met |
-| overlap_mismatch | at least 0 MHz | +639 MHz (tt, sample 2) | not run | met |
-| output_power | at least -12 dBm | -15.01 dBm (ss_hot) | -16.65 dBm (ss_hot), -8.48 dBm (tt) | missed |
-| output_power_supplies | at least -12 dBm | -15.01 dBm (ss_hot, every supply low) | -16.65 dBm (ss_hot at its own supplies) | missed |
-| startup | at most 1.5 ns | 1.413 ns (ss_hot, band 7) | 1.375 ns (ss_hot, band 7) | met |
-| power_total | at most 45 mW | 41.9 mW (tt, tail code 3) | 41.8 mW (tt, tail code 3) | met |
+| coverage_typical | at least 0 MHz | -8555 MHz (tt) | +2214 MHz (tt) | missed |
+| coverage | at least 0 MHz | -12258 MHz (ss_hot) | -2775 MHz (ss_hot), -625 MHz (ff_cold), +920 MHz (ss_cold) | missed |
+| coverage_supplies | at least 0 MHz | -12273 MHz (ss_hot, vdd and vctl low, vbuf high) | -2775 MHz (ss_hot at its own supplies) | missed |
+| coverage_mismatch | at least 0 MHz | -12173 MHz (ss_hot, sample 4) | not run | missed |
+| overlap | at least 0 MHz | +323 MHz (ss_hot) | +349 MHz (ss_hot) | met |
+| overlap_mismatch | at least 0 MHz | +642 MHz (tt, sample 2) | not run | met |
+| output_power | at least -12 dBm | -15.16 dBm (ss_hot) | -16.65 dBm (ss_hot), -8.48 dBm (tt) | missed |
+| output_power_supplies | at least -12 dBm | -15.2 dBm (ss_hot, vdd and vctl low, vbuf high) | -16.65 dBm (ss_hot at its own supplies) | missed |
+| startup | at most 1.5 ns | 1.221 ns (ss_hot, band 7), with the buffer not yet biased | 1.375 ns (ss_hot, band 7) | met |
+| power_total | at most 45 mW | 12.96 mW (tt, tail code 3), not valid: the buffer is not yet biased | 41.8 mW (tt, tail code 3) | met |
 | power_core | at most 14 mW | 12.4 mW (tt, tail code 3) | 12.2 mW (tt, tail code 3) | met |
-| oxide | at most 1.32 V | 1.276 V (ff_cold) | 1.220 V (tt) | met |
+| oxide | at most 1.32 V | 1.277 V (ff_cold) | 1.220 V (tt) | met |
 | ladder_match | at most 2 % | 0.0011 % (ladder) | | met |
 | line_q | 19.6 to 20.4 | 20.000 (ladder) | | met |
 | pair_startup (vco_pair) | at most 1.5 ns | 1.236 ns (ss_hot) | | met |
@@ -82,9 +82,9 @@ Two sets of figures are given. The extracted ones come from `signoff run signoff
 | logic_bench, logic_reset, logic_route, logic_slack_slow, logic_slack_fast | | not measured | | logic not built |
 | phase_noise, fom (stretch) | | not measured | | noise bench not built |
 
-On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (67.7 to 73.4 GHz at tt), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. A line shortened to 13.5 pH centres the extracted range at tt (76.78 to 83.23 GHz in an edges run), but at those frequencies band 7 no longer starts at ss_hot, so the line stays at 22 pH. The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
+On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (67.7 to 73.4 GHz at tt), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. A line shortened to 13.5 pH centres the extracted range at tt (76.78 to 83.23 GHz in an edges run), but at those frequencies band 7 no longer starts at ss_hot, so the line stays at 22 pH. The buffer's sinks now mirror a copy of iref, so their current holds over the corners and vccbuf, but that bias takes over 4 ns to build after the supply ramp. The startup and stress benches therefore run with the buffer still nearly off, and power_total reads 12.96 mW where the settled buffer adds about 29 mW (on the pending list as buffer_bias_settling, doc/notes/buffer-sink-current.md). The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
 
-Pushing at tt, extracted, from the edges runs of the same sign-off run (each supply from one end of its 5 % to the other, the others at both ends):
+Pushing at tt, extracted, from the edges runs of the sign-off run of 2026-12-22, when the buffer's sinks were still fed by a resistor from vccbuf (each supply from one end of its 5 % to the other, the others at both ends):
 
 | Supply | Band 7 at 0.6 V | Band 0 at 0.2 V |
 |---|---|---|
@@ -111,7 +111,7 @@ While working on one bench, `signoff sim signoff/baobab_tank.toml tuning --corne
 
 ## Runs outside CI
 
-Three recorded runs go beyond the rows, and each writes its own page. They were run on 2026-12-23 from the extracted layouts unless a line says schematic. The tuning sweeps ran with an earlier sink bias of the buffer (200 uA from iref in place of 600 uA). The tuning bench starts from its DC operating point, where the two differ by about 4 % of the buffer's current, so the sweeps' output powers may differ slightly from this circuit's (see Results for the sign-off figures). The crossing benches contain no buffer.
+Three recorded runs go beyond the rows, and each writes its own page. They were run on 2026-12-23 from the extracted layouts unless a line says schematic. The crossing benches contain no buffer.
 
 | Command | Page | What it found |
 |---|---|---|
