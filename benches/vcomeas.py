@@ -183,13 +183,21 @@ def measure_point(data):
             "pout_p": powers[0], "pout_n": powers[1]}
 
 
-def measure_points(folder, prefix, keys):
-    """Tuning points from the files PREFIX_bBAND_vMV.dat of a run folder, and the reasons of those that fail."""
+def measure_points(folder, prefix, keys, dead=None):
+    """Tuning points from the files PREFIX_bBAND_vMV.dat of a run folder, and the reasons of those that fail.
+
+    Where a list is given as dead, the keys whose oscillation died go there and not into the failures.
+    """
     points, failures = {}, []
     for band, millivolts in keys:
         try:
             data = read_wrdata(pathlib.Path(folder) / f"{prefix}_b{band}_v{millivolts}.dat", columns=4)
             points[band, millivolts] = measure_point(data)
+        except DeadOscillator as error:
+            if dead is None:
+                failures.append(f"band {band} vtune {millivolts / 1000:.1f} V: {error}")
+            else:
+                dead.append((band, millivolts))
         except MeasureError as error:
             failures.append(f"band {band} vtune {millivolts / 1000:.1f} V: {error}")
     return points, failures

@@ -251,32 +251,28 @@ def run_log(folder):
     return solutions
 
 
-def run_frequencies(folder):
-    """{band: {vtune mV: frequency}} of one run, from its wrdata files."""
-    keys = [(band, millivolts) for band in BANDS for millivolts in VTUNE_MV]
-    points, failures = vcomeas.measure_points(folder, "tuning", keys)
-    if failures:
-        raise MeasureError(f"{folder}: {len(failures)} points not measured, first: {failures[0]}")
-    return {band: {millivolts: points[band, millivolts]["frequency"] for millivolts in VTUNE_MV}
-            for band in BANDS}
-
-
 def run_points(folder):
     """({(band, vtune mV): point}, [(band, vtune mV) where the oscillation died]) of one run.
 
     A dead point is a result of the circuit and is returned; any other failure raises.
     """
-    points, dead = {}, []
-    for band in BANDS:
-        for millivolts in VTUNE_MV:
-            path = pathlib.Path(folder) / f"tuning_b{band}_v{millivolts}.dat"
-            try:
-                points[band, millivolts] = vcomeas.measure_point(vcomeas.read_wrdata(path, columns=4))
-            except vcomeas.DeadOscillator:
-                dead.append((band, millivolts))
-            except MeasureError as error:
-                raise MeasureError(f"{shown(folder)}: band {band} vtune {millivolts / 1000:.1f} V: {error}") from None
+    keys = [(band, millivolts) for band in BANDS for millivolts in VTUNE_MV]
+    dead = []
+    points, failures = vcomeas.measure_points(folder, "tuning", keys, dead=dead)
+    if failures:
+        raise MeasureError(f"{shown(folder)}: {len(failures)} points not measured, first: {failures[0]}")
     return points, dead
+
+
+def run_frequencies(folder):
+    """{band: {vtune mV: frequency}} of one run, from its wrdata files; every point must oscillate."""
+    points, dead = run_points(folder)
+    if dead:
+        band, millivolts = dead[0]
+        raise MeasureError(f"{shown(folder)}: {len(dead)} points do not oscillate, first band {band} "
+                           f"vtune {millivolts / 1000:.1f} V")
+    return {band: {millivolts: points[band, millivolts]["frequency"] for millivolts in VTUNE_MV}
+            for band in BANDS}
 
 
 def write_document(document, text):
