@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all deps bands test pytest signoff blocks crossings tailcodes drift plots clean
+.PHONY: all deps bands test pytest signoff blocks crossings tailcodes drift model-corners plots clean
 
 all: deps $(GENERATED) $(LAYOUTS)
 
@@ -91,9 +91,37 @@ tailcodes: $(SWEEP_INPUTS)
 drift: $(SWEEP_INPUTS)
 	$(PYTHON) blocks/drift.py --view $(VIEW) -j $(JOBS) --temps=$(TEMPS)
 
-# the layout picture of the README, committed
+# each corner's fitted model for the search bench, from the model bench's own runs (about
+# 11 min a corner on one core, the four in parallel). signoff sim exits 1 when a row is missed,
+# which the search row is on the extracted core, so only a missing parameter file stops here.
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+model-corners: all
+	@mkdir -p build/model; for corner in $(MODEL_CORNERS); do \
+	  ( $(SIGNOFF) sim signoff/baobab_tank.toml model --corner $$corner --samples 0 \
+	      --out build/model/model_$$corner > build/model/$$corner.log 2>&1; true ) & \
+	done; wait
+	@for corner in $(MODEL_CORNERS); do \
+	  made=build/model/model_$$corner/spec/model/$$corner/vco_params.svh; \
+	  test -f $$made || { echo "no model parameters at $$corner, see build/model/$$corner.log" >&2; exit 1; }; \
+	  mkdir -p model/corners/$$corner; cp $$made model/corners/$$corner/vco_params.svh; \
+	done
+
+# the layout picture of the README and the datasheet's plots, committed. The plots read the
+# code-2 tuning runs of make tailcodes, a start-up run at ss_hot in band 7 and the model runs
+# of make model-corners.
+TUNING_RUNS ?= build/tailcodes/extracted/code2/spec/tuning
+STARTUP_RUN ?= build/startup/spec/startup/ss_hot_band_7.0
+MODEL_RUNS ?= build/model
+
 plots: $(LAYOUTS)
 	klayout -zz -r layout/plot.py -rd out=doc/layout_core.png
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	test -f $(STARTUP_RUN)/startup.dat || $(SIGNOFF) sim signoff/baobab_tank.toml startup \
+	  --corner ss_hot --samples 0 --at band=7 --out build/startup
+	$(PYTHON) blocks/datasheet_plots.py --tuning $(TUNING_RUNS) --startup $(STARTUP_RUN) \
+	  --model $(MODEL_RUNS) --out doc/plots
 
 clean:
 	rm -rf build

@@ -159,7 +159,8 @@ not built yet or a row is still open in ``signoff/pending``.
        to -21.8 MHz/K, and band 2, found at 27 C, holds 79.5 GHz from -40
        to 125 C.
      - ``make drift`` (doc/blocks/drift.md) and ``make drift VIEW=schematic``
-       (doc/blocks/drift_schematic.md), outside CI.
+       (doc/blocks/drift_schematic.md), outside CI. The datasheet's section
+       on the temperature window gives both.
    * - DR-14
      - The tank wiring between the line and the drawn cells is in no budget,
        and RC extraction gives it no inductance.
@@ -173,8 +174,13 @@ not built yet or a row is still open in ``signoff/pending``.
      - A free-running clock and a slow tester let the search decide all three
        bits on a stale compare.
      - serious
-     - A cmp_valid input. The search is not built yet.
-     - The logic bench with a delayed compare, not built yet (pending).
+     - A cmp_valid input. After each code is applied the search flushes its
+       two-flop synchronizer and waits for cmp_valid to be seen low and then
+       high (logic/band_search.sv).
+     - Row logic_bench. search_bench runs each corner's model with a tester
+       that answers 45 of its clocks after the code changes, and with one on
+       a clock about six times faster than the search's. A monitor fails any
+       decision that no answer for the code then applied came before.
    * - DR-16
      - In the kit's RF form the first cut's accumulation varactor tunes the
        wrong way with Q near 4.
@@ -208,9 +214,12 @@ not built yet or a row is still open in ``signoff/pending``.
      - A cmp_valid held high across a code change lets a stale compare
        decide the next bits.
      - serious
-     - Each decision waits for a rising edge of cmp_valid after its code.
-       Not built yet.
-     - The logic bench, not built yet (pending).
+     - Each decision waits for a rising edge of cmp_valid after its code,
+       so a level that is high when the code changes must fall and rise
+       again first.
+     - Row logic_bench: the search_bench case in which the tester holds
+       cmp_valid and the old cmp for 8 clocks after every code change, at
+       ten thresholds and every corner's model.
    * - DR-21
      - The swing follows the tail current, and a smaller Leq and an
        AC-coupled buffer cost about 4 dB of output power.
