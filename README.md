@@ -4,7 +4,7 @@ baobab-tank is a 77 GHz LC voltage-controlled oscillator hard macro for the LO p
 
 The tank inductor is a shorted slow-wave coplanar stripline instead of a kit spiral. It is sized from Leq = Zc tan(beta l)/omega, and its Q comes from Zc tanh(gamma l) with alpha = alpha_DC + alpha_f sqrt(f/f0), following "Design of a 77-GHz LC-VCO With a Slow-Wave Coplanar Stripline-Based Inductor", Section III.A. The line is not drawn. It enters every simulation as a lumped RLGC ladder with a Q of 20 at 77 GHz, written by the `tankline` package (see doc/tank_line.md), and so do the tank rails that join it to the drawn blocks.
 
-Every MOS device that carries the tank's signal (the varactors, the band switches and their clamps) is simulated in the kit's RF form (`rfmode=1`) and drawn as the kit's RF cell. The pair, the bank, the varactor and the tail DAC are drawn from the kit's PCells, and sign-off simulates the core from their extracted netlists. The buffer, the line and the rails stay schematic. The real-number model and the band search logic are not built yet. What is still open is listed in `signoff/pending`, which CI prints. This revision misses coverage at every corner on the extracted core (and at ss_hot and ff_cold on the schematic), and output power at ss_hot (see Results).
+Every MOS device that carries the tank's signal (the varactors, the band switches and their clamps) is simulated in the kit's RF form (`rfmode=1`) and drawn as the kit's RF cell. The pair, the bank, the varactor and the tail DAC are drawn from the kit's PCells, and sign-off simulates the core from their extracted netlists. The buffer, the line and the rails stay schematic. A real-number SystemVerilog model (model/) is fitted at each corner from block runs, and a band search in sg13g2_stdcell (logic/) picks the band code; doc/datasheet.md sums up the macro. What is still open is listed in `signoff/pending`, which CI prints. This revision misses coverage at every corner on the extracted core (and at ss_hot and ff_cold on the schematic), and output power at ss_hot (see Results).
 
 ## Block diagram
 
@@ -56,7 +56,7 @@ The specification names an accumulation-mode sg13_lv varactor. No kit device is 
 
 ## Results
 
-Two sets of figures are given. The extracted ones of the baobab_tank rows come from the clean-clone CI run of 2026-12-23 on this circuit (`.ci/run`, 4622 s), and those of the four block rows from `signoff run` of each block's configuration of 2026-12-22 on the same blocks, with the pair, bank, varactor and tail DAC simulated from their extracted layouts and the buffer, line and rails as schematic. The schematic ones come from `signoff sim` runs of the same benches with every block as schematic (no mismatch, each corner's own supplies, 2026-12-22), with a bank that still had 1 um plate clamps and a buffer whose sinks were fed by a resistor from vccbuf. They are a comparison, not sign-off figures. No figure comes from a model.
+Two sets of figures are given. The extracted ones of the baobab_tank rows come from the clean-clone CI run of 2026-12-23 on this circuit (`.ci/run`, 4622 s), and those of the four block rows from `signoff run` of each block's configuration of 2026-12-22 on the same blocks, with the pair, bank, varactor and tail DAC simulated from their extracted layouts and the buffer, line and rails as schematic. The schematic ones come from `signoff sim` runs of the same benches with every block as schematic (no mismatch, each corner's own supplies, 2026-12-22), with a bank that still had 1 um plate clamps and a buffer whose sinks were fed by a resistor from vccbuf. They are a comparison, not sign-off figures. The model, search, logic and noise figures come from `signoff sim` runs of 2026-12-23 on this revision (four drawn blocks extracted); search and model_agreement are the model's.
 
 | Row | Limit | Extracted | Schematic | Status |
 |---|---|---|---|---|
@@ -78,9 +78,15 @@ Two sets of figures are given. The extracted ones of the baobab_tank rows come f
 | bank_oxide (band_bank) | at most 1.32 V | 1.281 V (ff_cold) | | met |
 | varactor_oxide (varactor_pair) | at most 1.32 V | 1.175 V (ff_cold) | | met |
 | tail_power (tail_dac) | at most 14 mW | 11.77 mW (tt) | | met |
-| model_agreement, search | | not measured | | model not built |
-| logic_bench, logic_reset, logic_route, logic_slack_slow, logic_slack_fast | | not measured | | logic not built |
-| phase_noise, fom (stretch) | | not measured | | noise bench not built |
+| model_agreement | at most 1.5 % | 1.733 % (ff_cold, band 0), 0.765 % (tt) | | missed at ff_cold |
+| search | at least 0 MHz | -5407.9 MHz (ff_cold), -9771.5 MHz (ss_hot), model | | missed |
+| logic_bench | at most 0 | 0 failures of 394 checks at each corner's model | | met |
+| logic_reset | at most 0 | 0 | | met |
+| logic_route | at most 0 | 0 | | met |
+| logic_slack_slow | at least 0 ns | 0.4654 ns | | met |
+| logic_slack_fast | at least 0 ns | 0.1933 ns | | met |
+| phase_noise (stretch) | at most -95 dBc/Hz | -103.0 dBc/Hz (tt, Leeson estimate from .noise) | | met |
+| fom (stretch) | at most -170 dBc/Hz | -169.8 dBc/Hz (tt, estimate from .noise) | | missed |
 
 On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (67.7 to 73.4 GHz at tt), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. A line shortened to 13.5 pH centres the extracted range at tt (76.78 to 83.23 GHz in an edges run), but at those frequencies band 7 no longer starts at ss_hot, so the line stays at 22 pH. The buffer's sinks now mirror a copy of iref, so their current holds over the corners and vccbuf, but that bias takes over 4 ns to build after the supply ramp. The startup and stress benches therefore run with the buffer still nearly off, and power_total reads 12.96 mW where the settled buffer adds about 29 mW (on the pending list as buffer_bias_settling, doc/notes/buffer-sink-current.md). The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
 
