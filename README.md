@@ -104,7 +104,7 @@ Every MOS on the tank keeps the kit's RF form in the extracted netlists that sig
 
 ## Set-up and use
 
-The machine needs python3, ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that this project is judged by. On a fresh machine these two commands do all the set-up (the first installs numpy and pytest through pip where they are missing):
+The machine needs python3, ngspice, KLayout, Icarus Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that this project is judged by. On a fresh machine these two commands do all the set-up (the first installs numpy and pytest through pip where they are missing):
 
 ```
 make bands    # builds the ladders and the layouts, and prints the band table at tt
@@ -124,6 +124,8 @@ Three recorded runs go beyond the rows, and each writes its own page. They were 
 | `make crossings` | doc/crossings.md | Each drawn block's bench at ff at 125 C and 1.71 V, at cap and res wcs with ff and hbt bcs, at cap and res bcs with ss and hbt wcs, and with each supply at the other end from the rest. 27 cases pass. The tail DAC draws 14.05 mW at code 3 at ff with cap and res wcs, against the 14 mW that the specification sets at tt. |
 | `make tailcodes` | doc/blocks/tail_codes.md | The tuning bench at every tail code and corner. Codes 0 and 1 move the 0.6 V frequency by at most 113 MHz a step from code 2, and code 3 by up to 826 MHz (band 0, ff_cold). Code 0 does not oscillate in bands 5 to 7 at ss_hot. Code 3 gives the most output power (-13.29 dBm at ss_hot). No code keeps coverage at every corner. |
 | `make drift` | doc/blocks/drift.md | The tuning bench at tt from -40 to 125 C. Every band drifts by -15.9 to -16.6 MHz/K at 0.6 V tune. No band reaches 79.5 GHz at 27 C, so there is no temperature window on the extracted core. |
+| `make model-corners` | model/corners/ | The model bench at each corner, whose fitted parameters the search bench reads. Run on 2026-12-23 (worst model error 0.765 % at tt, 0.142 % at ss_hot, 0.769 % at ss_cold, 1.733 % at ff_cold). |
+| `make plots` | doc/plots/, doc/layout_core.png | The datasheet's plots from the code-2 runs of `make tailcodes`, a start-up run at ss_hot in band 7 and the runs of `make model-corners`. |
 | `make drift VIEW=schematic` | doc/blocks/drift_schematic.md | On the schematic the bands drift by -19.2 to -21.8 MHz/K, and band 2, which a search at 27 C picks, holds 79.5 GHz from -40 to 125 C. |
 
 `CROSSING_JOBS=N` (3 by default) and `JOBS=N` (2 by default) set the cores. CODES, CORNERS and TEMPS narrow a sweep, for example `make tailcodes VIEW=schematic CODES=2,3 CORNERS=tt`. A tuning run takes about 22 min on one core extracted, so the full tail-code sweep is 16 of them and the drift sweep 6. The crossing configurations live in crossings/, outside signoff/, so CI does not run them. They copy the blocks' locked corners and rows rather than include the locked limits files, so they run with `--only spec` and are no sign-off.
@@ -137,6 +139,11 @@ Three recorded runs go beyond the rows, and each writes its own page. They were 
 | startup | 3 ns at 0.5 ps from a 200 ps ramp of every supply and iref, with a seeded noise current across the tank | startup | 2.2 min extracted |
 | stress | tail code 3, bands 0 and 7, vtune 0.2 and 1.0 V, 1.2 ns from the 200 ps ramp | power_total, power_core, oxide | 3.1 min extracted |
 | line | ngspice AC on the generated ladder against the closed form | ladder_match, line_q | under 1 s |
+| model | AC and sine-driven block runs, the fit, the model and the band search in Icarus, and 8 transients of the core at 0.6 V tune | model_agreement, search | about 10 min extracted |
+| noise | AC sweeps, five 0.6 ns transients and .noise of the core at band 3 and 0.6 V | phase_noise, fom (stretch) | 3.7 min extracted |
+| search_bench | the band search in Icarus around each corner's model, ten thresholds, five tester behaviours, start and reset mid-search | logic_bench | 2.5 min |
+| search_reset | reset with inputs at x, high and toggling, clock running and stopped | logic_reset | under 1 s |
+| search_flow | the stock OpenROAD flow on ihp-sg13g2 at 50 MHz, then OpenSTA at each corner alone with a 5 % derate | logic_route, logic_slack_slow, logic_slack_fast | 46 s |
 | pair_startup | the drawn pair on the line and rails with band 7's load, 3 ns from the ramp | pair_startup (vco_pair) | about 1 s |
 | bank_swing | the drawn bank driven at 0.35 V a side, every code, through the ramp | bank_oxide (band_bank) | about 27 s |
 | varactor_swing | the drawn varactor driven at the tank's swing, three tunes, settled and through the ramp | varactor_oxide (varactor_pair) | about 2 min |
@@ -156,4 +163,7 @@ Every deck runs gear integration at reltol 1e-3. The kit's RF form made gear at 
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | each drawn block's configuration at the crossings, run outside CI by `make crossings` (doc/crossings.md) |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | design review, tank line, block runs, and notes on each design failure |
+| model/ | the real-number model, its Icarus top, and each corner's fitted parameters (generated by `make model-corners`) |
+| logic/ | the band search and its Icarus benches |
+| flow/ | the band search's OpenROAD configuration, SDC and STA script |
+| doc/ | datasheet, design review, tank line, block runs, and notes on each design failure |
