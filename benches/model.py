@@ -50,6 +50,21 @@ class ModelError(RuntimeError):
 # differential admittance. One group of bias parts (reference, tail DAC at code 2 and a pair
 # on DC collectors) gives vbias and iref as in vco_top, apart from the pair that is measured.
 
+SUPPLIES_AND_BIAS = [
+    "vcc vcc 0 {vdd}",
+    "vccbuf vccbuf 0 {vbuf}",
+    "vctl vctl 0 {vctl}",
+    "",
+    "* bias group, tail code 2",
+    "iref 0 iref 200u",
+    "rref iref 0 100k",
+    "vbiastail1 biastail1 0 {vctl}",
+    "vbiastail0 biastail0 0 0",
+    "xbiasdac biastail vbias iref biastail1 biastail0 vcc vctl 0 tail_dac",
+    "xbiaspair vcc vcc biastail 0 vco_pair",
+]
+
+
 def block_deck(header, netlist):
     drives = []
 
@@ -62,17 +77,7 @@ def block_deck(header, netlist):
         f".include {header}",
         f".include {netlist}",
         ".param pb2=0 pb1=0 pb0=0 ptune=0.2 ptail1=0 ptail0=0",
-        "vcc vcc 0 {vdd}",
-        "vccbuf vccbuf 0 {vbuf}",
-        "vctl vctl 0 {vctl}",
-        "",
-        "* bias group, tail code 2",
-        "iref 0 iref 200u",
-        "rref iref 0 100k",
-        "vbiastail1 biastail1 0 {vctl}",
-        "vbiastail0 biastail0 0 0",
-        "xbiasdac biastail vbias iref biastail1 biastail0 vcc vctl 0 tail_dac",
-        "xbiaspair vcc vcc biastail 0 vco_pair",
+        *SUPPLIES_AND_BIAS,
         "",
         "* shorted line, centre tap on vcc",
         *drive("line", "linep", "linen"),
@@ -206,17 +211,7 @@ def swing_deck(header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".param amplitude=0.05 drive={DRIVES_HZ[0]:.6g}",
-        "vcc vcc 0 {vdd}",
-        "vccbuf vccbuf 0 {vbuf}",
-        "vctl vctl 0 {vctl}",
-        "",
-        "* bias group, tail code 2",
-        "iref 0 iref 200u",
-        "rref iref 0 100k",
-        "vbiastail1 biastail1 0 {vctl}",
-        "vbiastail0 biastail0 0 0",
-        "xbiasdac biastail vbias iref biastail1 biastail0 vcc vctl 0 tail_dac",
-        "xbiaspair vcc vcc biastail 0 vco_pair",
+        *SUPPLIES_AND_BIAS,
     ]
     for index, tune in enumerate(SWING_TUNES_V):
         lines += [
