@@ -13,7 +13,12 @@ export KLAYOUT_PATH
 
 .PHONY: all deps bands test pytest signoff blocks crossings tailcodes drift model-corners plots clean
 
-all: deps $(GENERATED) $(LAYOUTS)
+all: deps $(GENERATED) $(LAYOUTS) build/search_cosim.vvp
+
+# band search and whole-circuit tester for d_cosim (Icarus)
+build/search_cosim.vvp: benches/search_cosim.sv benches/frequency_tester.sv logic/band_search.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
 
 # numpy for the line module, pytest for the tests
 deps:
