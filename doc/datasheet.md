@@ -139,7 +139,7 @@ The specification names an accumulation-mode sg13_lv varactor. In the kit's RF f
 | search | -5407.9 to -9771.5 MHz | 79.5 GHz lies outside the extracted range |
 | fom (stretch) | -169.8 dBc/Hz | 0.2 dB short |
 
-The whole circuit with the band search acting on the transistors through d_cosim has not been run to a figure yet.
+The whole circuit with the band search acting on the transistors through d_cosim (benches/whole_circuit.sp, `signoff sim`, 2026-12-23) closes the loop on the schematic at tt, where the search picks band 2 with 79.5 GHz 1382.1 MHz inside its range. On the extracted core at tt it ends on band 0, 6141 MHz short. ngspice has stopped at d_cosim events in several runs, so that bench is not yet a sign-off row.
 
 ## Layout
 
