@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all deps bands test pytest signoff blocks crossings tailcodes drift model-corners plots clean
+.PHONY: all deps bands test pytest signoff blocks spread crossings tailcodes drift model-corners plots clean
 
 all: deps $(GENERATED) $(LAYOUTS) build/search_cosim.vvp
 
@@ -49,19 +49,28 @@ build/startup_kick.sp: benches/kick.py Makefile
 	@mkdir -p build
 	$(PYTHON) benches/kick.py --rms-ua 6.3 --seed 1 --step-ps 1 --stop-ns 0.5 $@
 
-# the band table at the typical corner
+# the band table at the typical corner, without mismatch samples
+# signoff sim exits 1 when a row is missed as well as when a run fails, so the
+# table is printed either way and only a run that gave no figures fails here
 bands: all
-	$(SIGNOFF) sim signoff/baobab_tank.toml tuning --corner tt --out build/bands
+	@mkdir -p build
+	-$(SIGNOFF) sim signoff/baobab_tank.toml tuning --corner tt --samples 0 --out build/bands | tee build/bands.log
+	@test -s build/bands/spec/tuning/tt/post.log || { echo "bands: the tuning run wrote no table"; exit 1; }
 	@cat build/bands/spec/tuning/tt/post.log
+	@cat build/bands/spec/table.md
+	@! grep -q "not measured" build/bands.log || { echo "bands: a row was not measured (build/bands.log)"; exit 1; }
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and the target fails at the end if any of them failed
 signoff: all
-	@for config in $(CONFIGS); do \
+	@failed=""; \
+	for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  $(SIGNOFF) run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 test: pytest signoff
 
@@ -69,8 +78,16 @@ test: pytest signoff
 blocks: all
 	$(PYTHON) blocks/bank_run.py
 	$(PYTHON) blocks/varactor_run.py
+	$(PYTHON) blocks/buffer_run.py
 	$(PYTHON) blocks/tank_run.py
 	$(PYTHON) blocks/kick_size.py
+
+# the core's range edges at corners that change one factor at a time, recorded in
+# doc/blocks/spread.md, outside CI
+SPREAD_JOBS ?= 3
+
+spread: all
+	$(PYTHON) blocks/spread.py -j $(SPREAD_JOBS)
 
 # each drawn block's bench at the crossings, recorded in doc/crossings.md, outside CI
 CROSSING_JOBS ?= 3

@@ -37,7 +37,7 @@ rloadn outn 0 50
 * oscillator the same way at every run; ngspice devices are silent
 xkick xvco.tp xvco.tn startup_kick
 
-.options reltol=1e-3 method=gear
+.options reltol=1e-3 method=gear klu
 
 .control
 save v(xvco.tp) v(xvco.tn)

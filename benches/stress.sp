@@ -36,7 +36,7 @@ rloadn outn 0 50
 * the oscillator reaches its full swing well inside the record.
 ikick xvco.tp xvco.tn PULSE(0 10m 250p 0.5p 0.5p 1.5p 1)
 
-.options reltol=1e-3 method=gear
+.options reltol=1e-3 method=gear klu
 
 .control
 save v(vcc) v(vccbuf) v(vctl) v(iref) v(vtune) i(vcc) i(vccbuf) i(vctl) v(xvco.xtail.pbias) v(xvco.vbias)

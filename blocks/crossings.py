@@ -61,9 +61,8 @@ UNUSED = {
     },
 }
 
-PASS = "pass"
-MISS = "miss"
-FAILED = "failed"
+# statuses of signoff's items, and ours for a crossing that no row runs
+STATUSES = ("pass", "fail", "error")
 NOT_RUN = "not run"
 
 
@@ -75,11 +74,16 @@ class CrossingError(RuntimeError):
 class Entry:
     block: str
     crossing: str
-    figure: str
-    limit: str
-    result: str
+    corner: str = ""
     row: str = ""
-    detail: str = ""
+    figure: str = ""
+    status: str = ""
+    text: str = ""
+    problem: str = ""
+
+    @property
+    def failed(self):
+        return bool(self.problem) or self.status == "error"
 
 
 # supply combinations
@@ -121,13 +125,6 @@ def locked_row(limits):
     return rows[0]
 
 
-def limit_of(row):
-    limit = {key: float(row[key]) for key in ("min", "max") if key in row}
-    if not limit:
-        raise CrossingError(f"row {row.get('name')} has neither min nor max")
-    return limit
-
-
 def copy_problems(config, limits):
     """Where the crossing configuration no longer copies the locked corners and row."""
     problems = []
@@ -136,34 +133,31 @@ def copy_problems(config, limits):
         if corners.get(corner["name"]) != corner:
             problems.append(f"corner {corner['name']} differs from the locked one")
     base = locked_row(limits)
+    bounds = {key: base.get(key) for key in ("min", "max", "unit")}
     rows = [row for row in config.get("spec", []) if row.get("figure") == base["figure"]]
     if not rows:
         problems.append(f"no row of {base['figure']}")
     for row in rows:
-        if limit_of(row) != limit_of(base) or row.get("unit") != base.get("unit"):
+        if {key: row.get(key) for key in bounds} != bounds:
             problems.append(f"row {row['name']} has another limit than the locked {base['name']}")
     return problems
 
 
-def base_row(config, locked_name):
-    for row in config.get("spec", []):
-        if row["name"] == locked_name:
-            if "at" in row:
-                raise CrossingError(f"row {locked_name} must have no at")
-            return row
-    raise CrossingError(f"no row {locked_name}")
-
-
-def supply_rows(config):
-    """Rows with supplies in their at, as (row, levels)."""
-    rows = []
+def row_at(config, figure, corner, levels):
+    """The name of the one row of this figure that runs at this corner alone, with these supplies."""
+    found = []
     for row in config.get("spec", []):
         at = row.get("at", {})
-        if any(name in at for name in SUPPLIES):
-            if any(isinstance(value, list) for value in at.values()):
-                raise CrossingError(f"row {row['name']} sweeps its at; give each combination its own row")
-            rows.append((row, {name: float(value) for name, value in at.items()}))
-    return rows
+        if any(isinstance(value, list) for value in at.values()):
+            raise CrossingError(f"row {row['name']} sweeps its at; give each combination its own row")
+        if row.get("figure") != figure or row.get("corners") != [corner]:
+            continue
+        if same_levels({name: float(value) for name, value in at.items()}, levels):
+            found.append(row["name"])
+    where = corner + (f" at {levels_text(levels)}" if levels else "")
+    if len(found) != 1:
+        raise CrossingError(f"{len(found)} rows of {figure} run at {where} alone, expected one")
+    return found[0]
 
 
 # signoff's outputs
@@ -211,7 +205,7 @@ def read_values(path):
 
 
 def read_report(path):
-    """report.json's config name and its spec items as {row: (status, text)}."""
+    """report.json's configuration name and the items of its spec check as {item: (status, text)}."""
     try:
         report = json.loads(pathlib.Path(path).read_text())
     except FileNotFoundError:
@@ -220,10 +214,24 @@ def read_report(path):
         raise CrossingError(f"{path} is not valid JSON: {error}") from None
     try:
         items = report["checks"]["spec"]["items"]
-        rows = {item["name"]: (item["status"], item["text"]) for item in items}
     except (KeyError, TypeError):
-        raise CrossingError(f"{path} has no spec items") from None
-    return report.get("name"), rows
+        raise CrossingError(f"{path} has no spec check with items") from None
+    if not isinstance(items, list) or not items:
+        raise CrossingError(f"{path} has no spec items")
+    found = {}
+    for item in items:
+        try:
+            name, status, text = item["name"], item["status"], item["text"]
+        except (KeyError, TypeError):
+            raise CrossingError(f"{path} has a spec item without name, status and text: {item!r}") from None
+        if not all(isinstance(field, str) for field in (name, status, text)):
+            raise CrossingError(f"{path} has a spec item that is not text: {item!r}")
+        if status not in STATUSES:
+            raise CrossingError(f"{path} gives {name} the status {status!r}, not one of {', '.join(STATUSES)}")
+        if name in found:
+            raise CrossingError(f"{path} has two spec items {name}")
+        found[name] = (status, text)
+    return report.get("name"), found
 
 
 def value_at(values, row, corner, levels=None, unit=None):
@@ -233,8 +241,8 @@ def value_at(values, row, corner, levels=None, unit=None):
     where = corner + (f" at {levels_text(levels)}" if levels else "")
     if not found:
         raise CrossingError(f"no value of {row} at {where}")
-    if len(found) > 1:
-        raise CrossingError(f"{len(found)} values of {row} at {where}")
+    if len(values[row]) > 1:
+        raise CrossingError(f"{len(values[row])} values of {row}, expected one at {where}")
     _, _, value, printed, netlist = found[0]
     if netlist != "layout":
         raise CrossingError(f"{row} at {where} comes from the {netlist}, not the extracted layout")
@@ -243,128 +251,76 @@ def value_at(values, row, corner, levels=None, unit=None):
     return value
 
 
-# judging
+# a block's entries
 
-def judge(value, limit):
-    if "max" in limit and "min" not in limit and value < 0:
-        raise CrossingError(f"{value:g} meets a lone max only by being negative")
-    low = limit.get("min", -math.inf)
-    high = limit.get("max", math.inf)
-    return PASS if low <= value <= high else MISS
-
-
-def worst(readings, limit):
-    """The reading furthest on the wrong side of the limit, as (value, corner)."""
-    if "max" in limit:
-        return max(readings, key=lambda reading: reading[0] - limit["max"])
-    return min(readings, key=lambda reading: reading[0] - limit["min"])
-
-
-def limit_text(limit, unit):
-    if "min" in limit and "max" in limit:
-        return f"{limit['min']:g} to {limit['max']:g} {unit}"
-    if "max" in limit:
-        return f"at most {limit['max']:g} {unit}"
-    return f"at least {limit['min']:g} {unit}"
-
-
-def figure_text(value, unit, where):
-    return f"{value:g} {unit} ({where})"
-
-
-def entries_for(block, config, limits, values, report):
-    """Every crossing of one block, from its configuration and its run's outputs."""
-    base = locked_row(limits)
-    limit = limit_of(base)
-    unit = base.get("unit", "")
-    limit_words = limit_text(limit, unit)
-    entries = [Entry(block, "copy of the locked limits", "no figure", limit_words, FAILED, detail=problem)
-               for problem in copy_problems(config, limits)]
-
-    row = base_row(config, base["name"])["name"]
-    for corner, words in CROSSING_CORNERS.items():
-        entry = Entry(block, words, "no figure", limit_words, FAILED, row=row)
-        try:
-            value = value_at(values, row, corner, unit=unit)
-            entry.result = judge(value, limit)
-            entry.figure = figure_text(value, unit, corner)
-        except CrossingError as error:
-            entry.detail = str(error)
-        entries.append(entry)
-
-    rows = supply_rows(config)
+def planned(block):
+    """(crossing, corner, supply levels) of every crossing row, and (crossing, reason) of those not run."""
+    rows = [(words, corner, {}) for corner, words in CROSSING_CORNERS.items()]
+    skipped = []
     unused = UNUSED[block]
     for lone, levels in supply_crossings():
         crossing = levels_text(levels)
         if lone in unused:
-            entries.append(Entry(block, crossing, "not run", limit_words, NOT_RUN, detail=unused[lone]))
+            skipped.append((crossing, unused[lone]))
             continue
         tied = {name: level for name, level in levels.items() if name not in unused}
-        entry = Entry(block, crossing, "no figure", limit_words, FAILED)
-        matches = [supply_row for supply_row, at in rows if same_levels(at, tied)]
-        if len(matches) != 1:
-            entry.detail = f"{len(matches)} rows have {levels_text(tied)}, expected one"
-            entries.append(entry)
+        if any(same_levels(tied, earlier) for _, _, earlier in rows):
             continue
-        entry.row = matches[0]["name"]
-        if sorted(matches[0].get("corners", [])) != sorted(LOCKED_CORNERS):
-            entry.detail = f"row {entry.row} must run at exactly {', '.join(LOCKED_CORNERS)}"
-            entries.append(entry)
-            continue
-        try:
-            readings = [(value_at(values, entry.row, corner, tied, unit), corner) for corner in LOCKED_CORNERS]
-            value, corner = worst(readings, limit)
-            results = {judge(reading, limit) for reading, _ in readings}
-            entry.result = MISS if MISS in results else PASS
-            entry.figure = figure_text(value, unit, corner)
-        except CrossingError as error:
-            entry.detail = str(error)
-        if tied != levels and entry.result != FAILED:
-            entry.detail = f"run as {levels_text(tied)}"
+        untied = [name for name in SUPPLIES if name in unused]
+        words = levels_text(tied) + (f", {' and '.join(untied)} not tied" if untied else "")
+        rows += [(words, corner, tied) for corner in LOCKED_CORNERS]
+    return rows, skipped
+
+
+def entries_for(block, config, limits, values, items):
+    """Every crossing of one block, with signoff's status and text for its row."""
+    base = locked_row(limits)
+    unit = base.get("unit", "")
+    entries = [Entry(block, "copy of the locked limits", problem=problem) for problem in copy_problems(config, limits)]
+    rows, skipped = planned(block)
+    used = set()
+    for crossing, corner, levels in rows:
+        entry = Entry(block, crossing, corner)
         entries.append(entry)
-
-    return agree_with_report(entries, report)
-
-
-def agree_with_report(entries, report):
-    """Fail every entry of a row on which signoff's own verdict disagrees with ours."""
-    for row in {entry.row for entry in entries if entry.row}:
-        own = [entry for entry in entries if entry.row == row]
-        if row not in report:
-            for entry in own:
-                entry.result, entry.detail = FAILED, f"report.json has no row {row}"
+        try:
+            entry.row = row_at(config, base["figure"], corner, levels)
+        except CrossingError as error:
+            entry.problem = str(error)
             continue
-        status, text = report[row]
-        ours = "pass" if all(entry.result == PASS for entry in own) else "fail"
-        if status != ours:
-            for entry in own:
-                if entry.result != FAILED:
-                    entry.result = FAILED
-                    entry.detail = f"signoff gives {row} {status}: {text}"
+        used.add(entry.row)
+        if entry.row not in items:
+            entry.problem = f"report.json has no item {entry.row}"
+            continue
+        entry.status, entry.text = items[entry.row]
+        try:
+            entry.figure = f"{value_at(values, entry.row, corner, levels, unit):g} {unit}"
+        except CrossingError as error:
+            entry.problem = str(error)
+    entries += [Entry(block, crossing, status=NOT_RUN, text=reason) for crossing, reason in skipped]
+    for name, (status, text) in items.items():
+        if name not in used:
+            entries.append(Entry(block, "item of the configuration", row=name, figure="-", status=status, text=text))
     return entries
 
 
 def block_entries(block, out, run, configs=CONFIGS, limits_folder=LIMITS):
     """A block's entries, or one failed entry when its run or its outputs can't be read."""
-    limit_words = "unknown"
     try:
         limits = load_toml(pathlib.Path(limits_folder) / f"{block}.limits.toml")
-        row = locked_row(limits)
-        limit_words = limit_text(limit_of(row), row.get("unit", ""))
         config = load_toml(pathlib.Path(configs) / f"{block}.toml")
         folder = pathlib.Path(out) / block
         if run is None:
             raise CrossingError(f"{RECORD} holds no run of {block}")
         if run.get("returncode") not in (0, 1):
             raise CrossingError(f"signoff exited with {run.get('returncode')}; see {folder}.log")
-        name, report = read_report(folder / "report.json")
+        name, items = read_report(folder / "report.json")
         expected = config.get("name", block)
         if name != expected:
             raise CrossingError(f"{folder}/report.json is a run of {name}, not {expected}")
         values = read_values(folder / "spec" / "values.csv")
-        return entries_for(block, config, limits, values, report)
+        return entries_for(block, config, limits, values, items)
     except CrossingError as error:
-        return [Entry(block, "every crossing", "no figure", limit_words, FAILED, detail=str(error))]
+        return [Entry(block, "every crossing", problem=str(error))]
 
 
 # runs
@@ -442,14 +398,19 @@ def supply_table(blocks):
     return lines
 
 
-def result_cell(entry):
-    if entry.result == FAILED:
-        return f"**failed** ({entry.detail})"
-    if entry.result == MISS:
-        return "**miss**" + (f" ({entry.detail})" if entry.detail else "")
-    if entry.result == NOT_RUN:
-        return f"not run ({entry.detail})"
-    return PASS + (f" ({entry.detail})" if entry.detail else "")
+def escaped(words):
+    return words.replace("|", r"\|")
+
+
+def signoff_cell(entry):
+    if entry.status == NOT_RUN:
+        return f"not run ({entry.text})"
+    cell = entry.status if entry.status == "pass" else f"**{entry.status or 'no status'}**"
+    if entry.text:
+        cell += f", {escaped(entry.text)}"
+    if entry.problem:
+        cell += f" (**failed** here: {escaped(entry.problem)})"
+    return cell
 
 
 def report_text(entries, record, blocks, config, command):
@@ -460,9 +421,10 @@ def report_text(entries, record, blocks, config, command):
         "",
         "The sign-off runs of the four drawn blocks (signoff/NAME.toml) hold each block's row at the locked corners, "
         "where process, passives, bipolars, temperature and supplies all move to the same end. "
-        "Here each block's own bench is run where they move apart, from the extracted layouts, and judged against the limit of the block's locked row. "
-        "The configurations are crossings/NAME.toml. They copy the locked corners and row but do not include the locked limits files, "
-        "so CI's loop over signoff/ never reads them and a whole `signoff run` of them fails its lock check. "
+        "Here each block's own bench is run where they move apart, from the extracted layouts. "
+        "The configurations are crossings/NAME.toml. They copy the locked corners and the limit of the locked row, "
+        "and give every crossing a row of its own at one corner, so signoff judges each crossing and reports it as an item of its spec check. "
+        "They do not include the locked limits files, so CI's loop over signoff/ never reads them and a whole `signoff run` of them fails its lock check. "
         "They are run as `signoff run crossings/NAME.toml --only spec`, which is no sign-off.",
         "",
         f"Every figure below comes from the run started {record['started']} by `{record['command']}` "
@@ -480,30 +442,34 @@ def report_text(entries, record, blocks, config, command):
         "In a supply crossing one supply is at one end of its 5 % and the two others at the other end, "
         f"which gives six combinations of vdd ({LOW['vdd']:g} or {HIGH['vdd']:g} V), vctl ({LOW['vctl']:g} or {HIGH['vctl']:g} V) "
         f"and vbuf ({LOW['vbuf']:g} or {HIGH['vbuf']:g} V). "
-        "Each combination is run at tt, ss_hot, ss_cold and ff_cold, and the worst of the four is given. "
-        "A supply that the bench does not tie to its block is left at each corner's own level, and the combination in which it alone "
-        "is at the other end is not run, because it is the same circuit as every supply at one end.",
+        "Each combination is a row at each of tt, ss_hot, ss_cold and ff_cold. "
+        "A supply that the bench does not tie to its block is left at each corner's own level, so one row stands for both of its ends. "
+        "The combination in which that supply alone is at the other end is not run, because it is the same circuit as every supply at one end.",
         "",
         *supply_table(blocks),
         "",
         "## Results",
         "",
-        "A miss is a measured figure outside the limit. A failure is a run that gave no figure, so it counts against the block. "
-        "The specification sets tail_dac's core power at tt only, and its figures at the other corners are compared with the same 14 mW for information.",
+        "The status and the text of each row are signoff's own, as its report.json gives them for the spec check, and the figure is the row's value in spec/values.csv. "
+        "A row marked failed here gave no figure or could not be read, so it counts against the block. "
+        "The specification sets tail_dac's core power at tt only, and its rows at the other corners carry the same 14 mW for information.",
         "",
-        "| Block | Crossing | Figure | Limit | Result |",
-        "|---|---|---|---|---|",
+        "| Block | Crossing | Corner | Row | Figure | Signoff |",
+        "|---|---|---|---|---|---|",
     ]
     for entry in entries:
-        lines.append(f"| {entry.block} | {entry.crossing} | {entry.figure} | {entry.limit} | {result_cell(entry)} |")
-    counts = {result: sum(entry.result == result for entry in entries) for result in (PASS, MISS, FAILED, NOT_RUN)}
+        figure = entry.figure or ("not run" if entry.status == NOT_RUN else "no figure")
+        lines.append(f"| {entry.block} | {entry.crossing} | {entry.corner or '-'} | {entry.row or '-'} | {figure} | {signoff_cell(entry)} |")
+    counts = {status: sum(entry.status == status for entry in entries) for status in (*STATUSES, NOT_RUN)}
+    failed = sum(entry.failed for entry in entries)
     lines += [
         "",
-        f"{counts[PASS]} crossings pass, {counts[MISS]} miss, {counts[FAILED]} failed and {counts[NOT_RUN]} were not run.",
+        f"Signoff gives {counts['pass']} items pass, {counts['fail']} fail and {counts['error']} error. "
+        f"{failed} entries failed here and {counts[NOT_RUN]} crossings were not run.",
     ]
     for entry in entries:
-        if entry.result == MISS:
-            lines.append(f"{entry.block} misses its row with {entry.figure}, against {entry.limit}.")
+        if entry.status == "fail":
+            lines.append(f"signoff fails {entry.block}'s row {entry.row} ({entry.crossing}) with {entry.text}.")
     lines.append("")
     return "\n".join(lines)
 
@@ -539,9 +505,9 @@ def main(argv=None):
     document.parent.mkdir(parents=True, exist_ok=True)
     document.write_text(text)
     print(text)
-    failed = [entry for entry in entries if entry.result == FAILED]
-    misses = [entry for entry in entries if entry.result == MISS]
-    print(f"wrote {args.document}: {len(misses)} misses, {len(failed)} failed")
+    failed = [entry for entry in entries if entry.failed]
+    misses = [entry for entry in entries if entry.status == "fail"]
+    print(f"wrote {args.document}: {len(misses)} failing items from signoff, {len(failed)} entries failed here")
     return 1 if failed else 0
 
 

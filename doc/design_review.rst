@@ -243,3 +243,143 @@ not built yet or a row is still open in ``signoff/pending``.
        ends and band 7 at every tune).
      - CI wall time, recorded in the README. Rows coverage_supplies and
        output_power_supplies.
+
+Review of the first drawn core
+------------------------------
+
+The first drawn core (the four blocks extracted, with the buffer, line and rails
+as schematic) was reviewed with its CI run, its block runs and its layouts, and
+the revised plan was checked once more (DR-34 to DR-38). Several fixes belong to
+the compact core, which is not drawn yet, and the last column says so where the
+covering run does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-24
+     - The extracted layouts add about 70 fF a side, and the range at tt falls
+       from 74.65 to 84.21 GHz on the schematic to 67.7 to 73.4 GHz. Most of
+       the varactor's share lies inside the kit's cells.
+     - serious
+     - Varactor cell chosen for its fixed-to-tuning ratio in the extracted
+       form, coupling cap from the budget, bank plate wiring cut. Not done
+       yet; it comes with the compact core.
+     - Rows coverage_typical and coverage on the extracted core. The tank
+       budget run ``python3 blocks/tank_run.py`` gives every block's C a side
+       on its extracted netlist (doc/blocks/tank.md). The varactor block run
+       on the extracted cell is not built yet.
+   * - DR-25
+     - The corners move the range by -5.9 % (ss_hot) and +3.1 % (ff_cold),
+       mostly through the pair, whose capacitance falls with swing.
+     - serious
+     - A pair share with a capacitance flat in swing and a spread target of
+       3 % either way. The base-coupled pair was tried and did not start on
+       the present tank (doc/notes/coupled-pair-start-up.md).
+     - Rows coverage and coverage_mismatch. The pair-against-swing table of
+       the tank budget run. The one-factor spread run (``make spread``) is
+       not built yet.
+   * - DR-26
+     - With tied bases the pair's Q_pair is 1.81 at ss_hot small signal and
+       4.47 at 0.6 V differential, so output power at ss_hot is -15.16 dBm.
+     - serious
+     - Bases coupled through cap_cmim and biased from vbase. Not landed: it
+       does not start in band 7 at ss_hot on the present tank.
+     - The tank budget run's pair table (C and Q_pair against swing at tt
+       and ss_hot). Rows pair_startup, startup and output_power.
+   * - DR-27
+     - The varactor tunes as far as the bank, so the eight bands span 8 %
+       where about 17 % is needed.
+     - serious
+     - Bank unit ratio of at least 1.9 extracted with Q on of at least 8 at
+       ss_hot. Comes with the compact core.
+     - The bank block run ``python3 blocks/bank_run.py``. Rows overlap,
+       overlap_mismatch and coverage.
+   * - DR-28
+     - The rails run 57 um and carry 34 pH and about 30 fF a side, so the
+       line carries only 22 of about 56 pH.
+     - serious
+     - A compact core at the line's open end with each cell drawing its own
+       rails. Comes with the compact core.
+     - The rail table of the tank line document. The tank budget run, which
+       places each block's capacitance at its own tap along the rails. Rows
+       coverage_typical and coverage.
+   * - DR-29
+     - Start-up needs the pair to hold at least 1.5 Q_pair/Q_rest of the
+       tank's capacitance, which leaves too little ratio for the corners.
+     - serious
+     - Band 7 at ss_hot is the start-up case of the budget, checked before
+       the line is fixed.
+     - The tank budget run prints the pair's share, Q_pair, Q_rest and the
+       margin at code 7, 1.0 V and ss_hot. Rows startup and pair_startup.
+   * - DR-30
+     - The buffer's sink bias takes over 4 ns to build after the ramp, so
+       start-up is judged without the buffer's load and power_total without
+       its current.
+     - serious
+     - The buffer's bias settles within 0.3 ns of the ramp.
+     - The buffer block run ``python3 blocks/buffer_run.py``
+       (doc/blocks/buffer.md), which records the current 1 ns after the ramp
+       against its settled value at every corner. Rows startup and
+       power_total.
+   * - DR-31
+     - The kit's RF model widens every finger's charge width while Magic
+       extracts the poly and frame around the same fingers, so some fixed
+       capacitance may be counted twice.
+     - moderate
+     - The design is held to Magic's figure and the overlap is recorded.
+     - The varactor block run on the extracted cell. Not built yet; it comes
+       with the compact core.
+   * - DR-32
+     - One tuning run on the extracted core takes about 22 minutes, and a CI
+       run on a shared machine timed out.
+     - serious
+     - A cheaper point without dropping points or rows.
+     - CI wall time and each bench's CPU time a point, in the README. The
+       time-step study (doc/notes/tuning-point-cost.md).
+   * - DR-33
+     - With coupled bases the collector swings above vcc while the emitter
+       sits near 0.35 V, past the open-base breakdown at ff_cold.
+     - moderate
+     - Peak Vce and Vcb recorded at ff_cold against the kit's figures.
+     - A stress run of the coupled pair at ff_cold. Not run, because the
+       coupled pair is not in the core.
+   * - DR-34
+     - Q_rest built from its parts at code 7 and ss_hot is 6.5, not 8, so a
+       38 fF pair at Q_pair 1.35 does not start.
+     - serious
+     - The budget as four share conditions with Q_rest built from the parts
+       and a start-up margin of at least 1.25.
+     - The tank budget run (doc/blocks/tank.md). Rows startup and
+       pair_startup.
+   * - DR-35
+     - A varactor of under one band step on either half leaves gaps between
+       bands.
+     - serious
+     - The varactor covers three band steps in all and 1.5 on its weaker
+       half.
+     - The overlap condition of the tank budget run. Rows overlap and
+       overlap_mismatch.
+   * - DR-36
+     - With coupled bases the swing grows, and the varactor gate at band 0,
+       1.0 V and code 3 would pass the oxide row.
+     - serious
+     - A swing window, with output power from the buffer's matching gain.
+     - Rows oxide and varactor_oxide at code 3, and output_power.
+   * - DR-37
+     - With vbase from a diode and a resistor the tail keeps only 0.20 to
+       0.28 V at ss_hot.
+     - moderate
+     - vbase buffered, 0.35 V at every corner, the tail's Vce recorded.
+     - The stress run and the crossing runs, once the coupled pair is in the
+       core. Not run yet.
+   * - DR-38
+     - At 20 s a transient CI needs about 245 CPU-minutes.
+     - serious
+     - 12 s for each 0.6 ns transient and 60 s for each 3 ns run.
+     - CPU time a point for each bench and CI's wall time, in the README.

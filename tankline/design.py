@@ -75,8 +75,8 @@ class Stub:
 
 # Buffer matching, one entry a subcircuit; ends are THROUGH (series), SHORT or OPEN
 BUFFER_STUBS = (
-    Stub("buffer_series_line", THROUGH, 120e-6),
-    Stub("buffer_shunt_stub", SHORT, 150e-6),
+    Stub("buffer_series_line", THROUGH, 150e-6),
+    Stub("buffer_shunt_stub", SHORT, 300e-6),
 )
 
 

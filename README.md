@@ -88,7 +88,7 @@ Two sets of figures are given. The extracted ones of the baobab_tank rows come f
 | phase_noise (stretch) | at most -95 dBc/Hz | -103.0 dBc/Hz (tt, Leeson estimate from .noise) | | met |
 | fom (stretch) | at most -170 dBc/Hz | -169.8 dBc/Hz (tt, estimate from .noise) | | missed |
 
-On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (67.7 to 73.4 GHz at tt), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. A line shortened to 13.5 pH centres the extracted range at tt (76.78 to 83.23 GHz in an edges run), but at those frequencies band 7 no longer starts at ss_hot, so the line stays at 22 pH. The buffer's sinks now mirror a copy of iref, so their current holds over the corners and vccbuf, but that bias takes over 4 ns to build after the supply ramp. The startup and stress benches therefore run with the buffer still nearly off, and power_total reads 12.96 mW where the settled buffer adds about 29 mW (on the pending list as buffer_bias_settling, doc/notes/buffer-sink-current.md). The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
+On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (67.7 to 73.4 GHz at tt), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. A line shortened to 13.5 pH centres the extracted range at tt (76.78 to 83.23 GHz in an edges run), but at those frequencies band 7 no longer starts at ss_hot, so the line stays at 22 pH. The figures in the table were taken with the first buffer, whose sink bias took over 4 ns to build after the supply ramp, so startup and stress ran with the buffer nearly off and power_total was not a valid figure. The buffer has since been rebuilt with Nx=2 followers at 3.6 mA a side and a small, fast mirror (doc/blocks/buffer.md, doc/notes/buffer-sink-current.md). Its bias settles within 0.3 ns of the ramp at every corner but ss_cold (351 ps, on the pending list), and it loads the tank with 7.87 fF a side at tt against 11 fF before. Single `signoff sim` runs on the extracted core with the rebuilt buffer gave a start-up within 1.098 ns at every band and corner (worst at ss_hot in band 7), power_total 26.47 mW, power_core 12.45 mW and oxide 1.279 V at worst over the corners (stress), and at ss_hot an output power of -12.96 dBm and an edge margin of -11016 MHz at worst over the supply ends (edges), against -15.2 dBm and -12273 MHz with the first buffer. The core with the base-coupled pair that the plan asks for was built and drawn but did not start in band 7 at ss_hot on this tank, so the pair keeps its tied bases (doc/notes/coupled-pair-start-up.md). The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
 
 Pushing at tt, extracted, from the edges runs of the sign-off run of 2026-12-22, when the buffer's sinks were still fed by a resistor from vccbuf (each supply from one end of its 5 % to the other, the others at both ends):
 
@@ -111,17 +111,21 @@ make bands    # builds the ladders and the layouts, and prints the band table at
 make test     # pytest, then signoff run, whole, on each configuration in signoff/
 ```
 
+`make bands` runs the tuning bench at tt alone, without mismatch samples, and prints its table and signoff's rows whether they are met or not. It fails only when a run gives no figures. On 2026-12-23 it took 16.6 min on one core after the build (extracted core, coverage_typical -8289.6 MHz, overlap 728.3 MHz and output power -6.60 dBm at tt). `make signoff` runs every configuration in turn and fails at the end if any of them failed, so one failing configuration does not hide the verdicts of the others.
+
 `.ci/run` installs make and patch through apt, then runs `make test`. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is where this revision stands.
 
 While working on one bench, `signoff sim signoff/baobab_tank.toml tuning --corner tt` runs it at one corner (add `--schematic` to skip the layouts).
 
 ## Runs outside CI
 
-Three recorded runs go beyond the rows, and each writes its own page. They were run on 2026-12-23 from the extracted layouts unless a line says schematic. The crossing benches contain no buffer.
+Further recorded runs go beyond the rows, and each writes its own page. They were run on 2026-12-23 from the extracted layouts unless a line says schematic. The crossing benches contain no buffer.
 
 | Command | Page | What it found |
 |---|---|---|
-| `make crossings` | doc/crossings.md | Each drawn block's bench at ff at 125 C and 1.71 V, at cap and res wcs with ff and hbt bcs, at cap and res bcs with ss and hbt wcs, and with each supply at the other end from the rest. 27 cases pass. The tail DAC draws 14.05 mW at code 3 at ff with cap and res wcs, against the 14 mW that the specification sets at tt. |
+| `make crossings` | doc/crossings.md | Each drawn block's bench at ff at 125 C and 1.71 V, at cap and res wcs with ff and hbt bcs, at cap and res bcs with ss and hbt wcs, and with each supply at the other end from the rest. Every crossing is a row of its block's crossing configuration, and the page gives signoff's status and text for each. Signoff passes 51 and misses one: the tail DAC draws 14.05 mW at code 3 at ff with cap and res wcs, against the 14 mW that the specification sets at tt. |
+| `make blocks` | doc/blocks/ | The block runs. The tank budget (`python3 blocks/tank_run.py`, tank.md) gives each block's C and Q a side at 77 GHz on its extracted netlist at tt and ss_hot, the pair against swing, the resonance along the rails and the four share conditions. None of the four closes on this core: the ratio is 1.150 against 1.402, the varactor's weaker half 1.36 band steps at ss_hot against 1.5, the start-up margin 1.20 at code 7 and ss_hot against 1.25, and the sum 1.76. The buffer run (`python3 blocks/buffer_run.py`, schematic, buffer.md) gives 7.87 fF a side at tt, a gain of 0.50 to 0.61 from tank to output, and the current after the ramp at every corner. |
+| `make spread` | doc/blocks/spread.md | The edges bench on the schematic at tt, ss_hot, ff_cold and at corners that change one factor at a time (12 min on 2 cores). The range moves by -5.55 % at ss_hot and +3.69 % at ff_cold. hbt wcs (-2.3 %) and 125 C (-1.9 %) are the largest single factors. |
 | `make tailcodes` | doc/blocks/tail_codes.md | The tuning bench at every tail code and corner. Codes 0 and 1 move the 0.6 V frequency by at most 113 MHz a step from code 2, and code 3 by up to 826 MHz (band 0, ff_cold). Code 0 does not oscillate in bands 5 to 7 at ss_hot. Code 3 gives the most output power (-13.29 dBm at ss_hot). No code keeps coverage at every corner. |
 | `make drift` | doc/blocks/drift.md | The tuning bench at tt from -40 to 125 C. Every band drifts by -15.9 to -16.6 MHz/K at 0.6 V tune. No band reaches 79.5 GHz at 27 C, so there is no temperature window on the extracted core. |
 | `make model-corners` | model/corners/ | The model bench at each corner, whose fitted parameters the search bench reads. Run on 2026-12-23 (worst model error 0.765 % at tt, 0.142 % at ss_hot, 0.769 % at ss_cold, 1.733 % at ff_cold). |
@@ -149,7 +153,18 @@ Three recorded runs go beyond the rows, and each writes its own page. They were 
 | varactor_swing | the drawn varactor driven at the tank's swing, three tunes, settled and through the ramp | varactor_oxide (varactor_pair) | about 2 min |
 | tail_code | the drawn DAC at code 3 | tail_power (tail_dac) | under 1 s |
 
-Every deck runs gear integration at reltol 1e-3. The kit's RF form made gear at reltol 1e-4 take ten times the time steps (doc/notes/rf-form-time-steps.md). The times are wall times of single runs in a sign-off run that kept all 8 cores busy, so they are close to CPU times. `signoff run signoff/baobab_tank.toml` took 73 min of wall time on 8 cores in that run (2026-12-22), which is over the 30 min that CI aims at. Most of it is the 16 tuning runs on the extracted core, whose finger-by-finger RF devices cost about 2.5 times the schematic's time. The four block configurations take 1 to 3 min each.
+Every transient deck runs gear integration at reltol 1e-3 with the KLU solver, which gives the same time points as the default solver for about a fifth less CPU on the tuning points and a third less on the start-up and stress runs. The noise bench keeps the default solver, because KLU breaks `.noise`. The kit's RF form made gear at reltol 1e-4 take ten times the time steps (doc/notes/rf-form-time-steps.md). Trap at 0.2 ps would halve a tuning point, but it stops at the end of some records, so it is not used (doc/notes/tuning-point-cost.md).
+
+CPU time a point on the extracted core, from single `signoff sim` and ngspice runs of 2026-12-23 with KLU:
+
+| Bench | CPU a point | Points a run |
+|---|---|---|
+| tuning | 39 s (band 0 at 0.6 V, tt), against the 12 s aimed at | 24 |
+| edges | 39 s (ss_hot, wall time of a run that shared the 8 cores) | 5 |
+| startup | 47 s (band 7, ss_hot) | 1 |
+| stress | 34 s (tt) | 4 |
+
+The last clean-clone CI run before KLU took 5563 s of wall time on 8 cores (2026-12-23), over the 30 min that CI aims at. `.ci/run` prints its own wall time as its last line. Most of it is the 16 tuning runs on the extracted core, whose finger-by-finger RF devices cost about 2.5 times the schematic's time. The four block configurations take 1 to 3 min each.
 
 ## Layout of the repository
 

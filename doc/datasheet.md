@@ -73,6 +73,19 @@ Other rows, from the clean-clone CI run of 2026-12-23 (commit 3577d13, extracted
 | coverage_mismatch | at least 0 MHz | -12173 MHz (ss_hot) | missed |
 | overlap_mismatch | at least 0 MHz | +642 MHz | met |
 
+The figures above were taken with the first buffer, whose sink bias took over 4 ns to build after the supply ramp. The buffer now has Nx=2 followers at 3.6 mA a side and settles within 0.3 ns of the ramp at every corner but ss_cold, where it takes 351 ps (doc/blocks/buffer.md, schematic). With it, single `signoff sim` runs of 2026-12-23 on the extracted core gave:
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| startup | at most 1.5 ns | 1.098 ns (ss_hot, band 7), every band and corner | met |
+| power_total | at most 45 mW | 26.47 mW (tt, tail code 3) | met |
+| power_core | at most 14 mW | 12.45 mW (tt, tail code 3) | met |
+| oxide | at most 1.32 V | 1.279 V (ff_cold) | met |
+| output_power_supplies | at least -12 dBm | -12.96 dBm (ss_hot, vdd, vctl and vbuf low) | missed |
+| coverage_supplies | at least 0 MHz | -11016 MHz (ss_hot, vdd, vctl and vbuf low) | missed |
+
+The plots and the band ranges on this page have not been rerun with the rebuilt buffer.
+
 ![Start-up at ss_hot in band 7 from the supply ramp, extracted](plots/startup.png)
 
 Pushing at tt, extracted, from the edges runs of the sign-off run of 2026-12-22 (buffer sinks then fed from a resistor):

@@ -13,3 +13,7 @@ The mirror as it stands holds its current, but its gate charge takes over 4 ns t
 A faster version was tried: three copy transistors with a third of the resistor draw 600 uA, through pmos devices of 0.25 um length (60 um diode, 175 um mirror). The buffer then reaches 95 % of its current within 1 ns of the ramp at tt, draws 15.7 to 17.9 mA over the corners and vccbuf, and power_total read 38.5 mW at tt (`signoff sim` of the stress bench). But with the buffer coming on during start-up, the startup row read 1.501 ns at ss_hot in band 7, against 1.5 ns, in a CI run of that circuit, so it was not kept.
 
 The currents come from ngspice operating points and 6 ns ramp transients of the buffer alone on the schematic, driven from vcc at its inputs, with the tail's reference diode on iref. Those decks were not kept.
+
+## Bias within the ramp
+
+The mirror is now small enough to follow iref. A two-emitter copy with half the resistor draws 400 uA through a 0.25 um pmos diode, a 26 um mirror puts 0.9 mA into the sinks' diode, and 60 fF from the pmos gate to ground keeps the gate from riding up with vccbuf during the ramp. The followers are Nx=2 at 3.6 mA a side, because a follower's input capacitance at 77 GHz is about its Cbc plus tau_f over its emitter load, whatever its size. The buffer alone now reads 7.87 fF a side at tt, draws 7.3 to 8.9 mA a side over the corners and vccbuf, and settles within 0.3 ns of the ramp at every corner but ss_cold, where the iref node itself is still about 20 mV short after the ramp and the current takes 351 ps (`python3 blocks/buffer_run.py`, schematic, doc/blocks/buffer.md). With the buffer on during start-up, band 7 at ss_hot settled at 1.098 ns on the extracted core (`signoff sim signoff/baobab_tank.toml startup --corner ss_hot --at band=7`).
