@@ -36,7 +36,7 @@ rloadn outn 0 50
 * start-up kick, as in the tuning bench
 ikick xvco.tp xvco.tn PULSE(0 10m 1p 0.5p 0.5p 1.5p 1)
 
-.options reltol=1e-3 method=gear klu
+.options reltol=1e-3 method=gear
 
 .control
 save v(xvco.tp) v(xvco.tn) v(outp) v(outn)

@@ -43,7 +43,7 @@ rloadn outn 0 50
 * so that 0.6 ns is enough for 20 settled cycles
 ikick xvco.tp xvco.tn PULSE(0 10m 1p 0.5p 0.5p 1.5p 1)
 
-.options reltol=1e-3 method=gear klu
+.options reltol=1e-3 method=gear
 
 .control
 save v(xvco.tp) v(xvco.tn) v(outp) v(outn)

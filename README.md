@@ -111,7 +111,7 @@ make bands    # builds the ladders and the layouts, and prints the band table at
 make test     # pytest, then signoff run, whole, on each configuration in signoff/
 ```
 
-`make bands` runs the tuning bench at tt alone, without mismatch samples, and prints its table and signoff's rows whether they are met or not. It fails only when a run gives no figures. On 2026-12-23 it took 16.6 min on one core after the build (extracted core, coverage_typical -8289.6 MHz, overlap 728.3 MHz and output power -6.60 dBm at tt). `make signoff` runs every configuration in turn and fails at the end if any of them failed, so one failing configuration does not hide the verdicts of the others.
+`make bands` runs the tuning bench at tt alone, without mismatch samples, and prints its table and signoff's rows whether they are met or not. It fails only when a run gives no figures. On 2026-12-23, with KLU then in the tuning deck, it took 16.6 min on one core after the build (extracted core, coverage_typical -8289.6 MHz, overlap 728.3 MHz and output power -6.60 dBm at tt). Without KLU its 24 points at about 50 s each make about 20 min, which has not been timed. `make signoff` runs every configuration in turn and fails at the end if any of them failed, so one failing configuration does not hide the verdicts of the others.
 
 `.ci/run` installs make and patch through apt, then runs `make test`. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is where this revision stands.
 
@@ -153,18 +153,18 @@ Further recorded runs go beyond the rows, and each writes its own page. They wer
 | varactor_swing | the drawn varactor driven at the tank's swing, three tunes, settled and through the ramp | varactor_oxide (varactor_pair) | about 2 min |
 | tail_code | the drawn DAC at code 3 | tail_power (tail_dac) | under 1 s |
 
-Every transient deck runs gear integration at reltol 1e-3 with the KLU solver, which gives the same time points as the default solver for about a fifth less CPU on the tuning points and a third less on the start-up and stress runs. The noise bench keeps the default solver, because KLU breaks `.noise`. The kit's RF form made gear at reltol 1e-4 take ten times the time steps (doc/notes/rf-form-time-steps.md). Trap at 0.2 ps would halve a tuning point, but it stops at the end of some records, so it is not used (doc/notes/tuning-point-cost.md).
+Every transient deck runs gear integration at reltol 1e-3. The start-up and stress decks take the KLU solver, which gives the same time points as the default solver for about a third less CPU. The tuning and edges decks keep the default solver: with KLU a tuning point costs about a fifth less, but in a clean-clone CI run the operating point failed at 4 of the 24 points of mismatch sample 1 at ss_hot, and the same point ran without it. The noise bench keeps the default solver too, because KLU breaks `.noise`. The kit's RF form made gear at reltol 1e-4 take ten times the time steps (doc/notes/rf-form-time-steps.md). Trap at 0.2 ps would halve a tuning point, but it stops at the end of some records, so it is not used (doc/notes/tuning-point-cost.md).
 
-CPU time a point on the extracted core, from single `signoff sim` and ngspice runs of 2026-12-23 with KLU:
+CPU time a point on the extracted core, from single `signoff sim` and ngspice runs of 2026-12-23:
 
 | Bench | CPU a point | Points a run |
 |---|---|---|
-| tuning | 39 s (band 0 at 0.6 V, tt), against the 12 s aimed at | 24 |
-| edges | 39 s (ss_hot, wall time of a run that shared the 8 cores) | 5 |
-| startup | 47 s (band 7, ss_hot) | 1 |
-| stress | 34 s (tt) | 4 |
+| tuning | 50 to 55 s (tt and ss_hot), against the 12 s aimed at | 24 |
+| edges | about 50 s, as a tuning point | 5 |
+| startup | 47 s with KLU (band 7, ss_hot) | 1 |
+| stress | 34 s with KLU (tt) | 4 |
 
-The last clean-clone CI run before KLU took 5563 s of wall time on 8 cores (2026-12-23), over the 30 min that CI aims at. `.ci/run` prints its own wall time as its last line. Most of it is the 16 tuning runs on the extracted core, whose finger-by-finger RF devices cost about 2.5 times the schematic's time. The four block configurations take 1 to 3 min each.
+The last clean-clone CI run that completed took 5563 s of wall time on 8 cores (2026-12-23), over the 30 min that CI aims at. `.ci/run` prints its own wall time as its last line. Most of it is the 16 tuning runs on the extracted core, whose finger-by-finger RF devices cost about 2.5 times the schematic's time. The four block configurations take 1 to 3 min each.
 
 ## Layout of the repository
 

@@ -1,8 +1,10 @@
-# A tuning point costs 39 s with KLU, and trap at 0.2 ps stops at some corners
+# A tuning point costs about 55 s, and neither trap nor KLU is safe there
 
-A tuning point on the extracted core solves 6,569 equations, most of them internal nodes of the band bank's and the varactor pair's MOS devices in the kit's RF form. With gear and a 0.1 ps cap on the step it took 6,035 time points and about 55 s of CPU, so a tuning run of 24 points took 22 min. Every deck now takes the KLU solver, which gives the same time points and frequencies for about a fifth less CPU (39 s a point on one run at tt), and the start-up and stress benches about a third less. That is still over three times the 12 s a point we aim for.
+A tuning point on the extracted core solves 6,569 equations, most of them internal nodes of the band bank's and the varactor pair's MOS devices in the kit's RF form. With gear and a 0.1 ps cap on the step it takes 6,035 time points and about 55 s of CPU, so a tuning run of 24 points takes 22 min. That is over four times the 12 s a point we aim for.
 
-Trap with a 0.2 ps cap halves the time points and holds the frequency within 3.2 MHz of gear over full tuning runs at tt and ss_hot, but it is not taken. With the decks stopping at 0.6001 ns, it still stopped with "timestep too small" at the stop time in 4 of the 8 supply combinations of the edges bench at ss_hot on the extracted core (those with vctl at 1.26 V, at the buffer's sink) and at -40 C on the schematic (`python3 blocks/spread.py`). A point that stops gives no figure, so the tuning and edges decks keep gear at 0.1 ps.
+The KLU solver gives the same time points and frequencies for about a fifth less CPU (39 s a point on one run at tt). The start-up and stress decks take it, and run about a third faster with unchanged figures. The tuning and edges decks do not. In a clean-clone CI run with KLU in the tuning deck, the operating point failed ("Transient op failed, timestep too small") at 4 of the 24 points of mismatch sample 1 at ss_hot (odd bands at 0.6 V). The same run cut down to its first six points failed at band 1 at 0.6 V with KLU and ran every point without it.
+
+Trap with a 0.2 ps cap halves the time points and holds the frequency within 3.2 MHz of gear over full tuning runs at tt and ss_hot, but it is not taken either. With the decks stopping at 0.6001 ns, it still stopped with "timestep too small" at the stop time in 4 of the 8 supply combinations of the edges bench at ss_hot on the extracted core (those with vctl at 1.26 V, at the buffer's sink) and at -40 C on the schematic (`python3 blocks/spread.py`). A point that stops gives no figure.
 
 ## Why trap at 0.2 ps agrees with gear at 0.1 ps
 
