@@ -18,6 +18,7 @@ from blocks.bank_run import FREQ, OMEGA, MeasureError, ac_deck, side_table  # no
 from tankline.design import TankBus, TankLine  # noqa: E402
 from tools import kitsim  # noqa: E402
 import vcomeas  # noqa: E402
+from model import ModelError, phasor  # noqa: E402
 
 COMMAND = "python3 blocks/tank_run.py"
 TABLE = ROOT / "doc" / "blocks" / "tank.md"
@@ -139,20 +140,6 @@ def pair_deck(corner_name, files):
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def phasor(time, signal, frequency, start, stop):
-    """Complex amplitude X of x(t) = Re(X exp(j w t)) over whole periods from start to stop."""
-    cycles = (stop - start) * frequency
-    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6 * cycles:
-        raise MeasureError("the phasor window is not a whole number of periods")
-    inside = (time > start) & (time < stop)
-    if np.count_nonzero(inside) < 16 * round(cycles):
-        raise MeasureError("too few time points in the phasor window")
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
-    product = values * np.exp(-2j * np.pi * frequency * points)
-    return 2 * np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(points)) / (stop - start)
 
 
 def pair_point(path, swing, frequency=FREQ):
@@ -465,7 +452,7 @@ def main(argv=None):
             pair = run_pair(corner, files, folder)
             figures[corner] = {"blocks": blocks, "pair": pair}
             budgets[corner] = corner_budget(blocks, pair, rails[2], rails[0], sections)
-    except (kitsim.SimError, MeasureError, vcomeas.MeasureError) as error:
+    except (kitsim.SimError, MeasureError, ModelError, vcomeas.MeasureError) as error:
         print(f"tank_run: {error}", file=sys.stderr)
         return 1
     text = report(args.view, figures, rails, budgets)

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from blocks import tank_run  # noqa: E402
 from blocks.bank_run import MeasureError  # noqa: E402
 import vcomeas  # noqa: E402
+from model import ModelError  # noqa: E402
 
 FREQ = tank_run.FREQ
 OMEGA = 2 * math.pi * FREQ
@@ -46,13 +47,13 @@ def test_phasor_of_a_cosine(amplitude, phase):
 
 def test_phasor_rejects_a_window_of_part_periods():
     time = np.linspace(0, 20 / FREQ, 4001)
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         tank_run.phasor(time, np.cos(OMEGA * time), FREQ, 4 / FREQ, 15.5 / FREQ)
 
 
 def test_phasor_rejects_a_sparse_record():
     time = np.linspace(0, 20 / FREQ, 100)
-    with pytest.raises(MeasureError):
+    with pytest.raises(ModelError):
         tank_run.phasor(time, np.cos(OMEGA * time), FREQ, 4 / FREQ, 16 / FREQ)
 
 
