@@ -46,14 +46,14 @@ The range edges and the output power are also run with vcc, vctl and vccbuf each
 
 Each figure names the run that made it and whether it comes from the extracted layout (the pair, bank, varactor and tail DAC drawn and extracted, the buffer, line and rails as schematic), the schematic or the model.
 
-Band ranges over 0.2 to 1.0 V tune at tail code 2, extracted, from the code-2 runs of `make tailcodes` (2026-12-23):
+Band ranges over 0.2 to 1.0 V tune at tail code 2, extracted, from the tuning runs of the clean-clone CI run of 2026-12-23 (commit 6c72502, rebuilt buffer):
 
 | Corner | Band 0 | Band 7 | Coverage margin | Overlap margin | Weakest output power |
 |---|---|---|---|---|---|
-| tt | 70.58 to 73.45 GHz | 67.70 to 70.41 GHz | -8555 MHz | +656 MHz | -7.72 dBm |
-| ss_hot | 67.05 to 69.74 GHz | 64.00 to 66.26 GHz | -12258 MHz | +323 MHz | -15.16 dBm |
-| ss_cold | 69.60 to 72.45 GHz | 66.37 to 68.94 GHz | -9554 MHz | +465 MHz | -8.23 dBm |
-| ff_cold | 72.74 to 75.47 GHz | 70.24 to 73.06 GHz | -6535 MHz | +744 MHz | -4.58 dBm |
+| tt | 71.17 to 73.71 GHz | 68.59 to 71.08 GHz | -8290 MHz | +729 MHz | -6.60 dBm |
+| ss_hot | 68.33 to 70.98 GHz | 65.24 to 67.54 GHz | -11016 MHz | +378 MHz | -12.96 dBm |
+| ss_cold | 70.39 to 72.83 GHz | 67.34 to 69.83 GHz | -9175 MHz | +384 MHz | -7.25 dBm |
+| ff_cold | 72.81 to 75.36 GHz | 70.73 to 73.17 GHz | -6636 MHz | +813 MHz | -4.21 dBm |
 
 On the schematic the bands run from 74.65 to 84.21 GHz at tt (coverage margin +2214 MHz), and the corners move that range by -5.9 % (ss_hot) to +3.1 % (ff_cold).
 
@@ -61,19 +61,7 @@ On the schematic the bands run from 74.65 to 84.21 GHz at tt (coverage margin +2
 
 ![Output power a side at 0.6 V against band, extracted](plots/output_power.png)
 
-Other rows, from the clean-clone CI run of 2026-12-23 (commit 3577d13, extracted):
-
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| startup | at most 1.5 ns | 1.221 ns (ss_hot, band 7) | met, with the buffer's bias not yet built up |
-| power_core | at most 14 mW | 12.4 mW (tt, tail code 3) | met |
-| power_total | at most 45 mW | 12.96 mW (tt) | not valid: the buffer's sink bias takes over 4 ns to build, so the settled buffer's 29 mW is missing |
-| oxide | at most 1.32 V | 1.277 V (ff_cold) | met |
-| output_power | at least -12 dBm | -15.16 dBm (ss_hot) | missed |
-| coverage_mismatch | at least 0 MHz | -12173 MHz (ss_hot) | missed |
-| overlap_mismatch | at least 0 MHz | +642 MHz | met |
-
-The figures above were taken with the first buffer, whose sink bias took over 4 ns to build after the supply ramp. The buffer now has Nx=2 followers at 3.6 mA a side and settles within 0.3 ns of the ramp at every corner but ss_cold, where it takes 351 ps (doc/blocks/buffer.md, schematic). With it, single `signoff sim` runs of 2026-12-23 on the extracted core gave:
+Other rows, from the same CI run (extracted):
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -81,10 +69,13 @@ The figures above were taken with the first buffer, whose sink bias took over 4 
 | power_total | at most 45 mW | 26.47 mW (tt, tail code 3) | met |
 | power_core | at most 14 mW | 12.45 mW (tt, tail code 3) | met |
 | oxide | at most 1.32 V | 1.279 V (ff_cold) | met |
+| output_power | at least -12 dBm | -12.96 dBm (ss_hot) | missed |
 | output_power_supplies | at least -12 dBm | -12.96 dBm (ss_hot, vdd, vctl and vbuf low) | missed |
 | coverage_supplies | at least 0 MHz | -11016 MHz (ss_hot, vdd, vctl and vbuf low) | missed |
+| coverage_mismatch | at least 0 MHz | -10967 MHz (ss_hot, sample 1) | missed |
+| overlap_mismatch | at least 0 MHz | +712 MHz (tt, sample 4) | met |
 
-The plots and the band ranges on this page have not been rerun with the rebuilt buffer.
+The buffer has Nx=2 followers at 3.6 mA a side. In its block run it settles within 0.3 ns of the ramp at every corner but ss_cold, where it takes 351 ps (doc/blocks/buffer.md, schematic), but in the core it is within 2 % of its current only 0.8 ns after the ramp, because the tail DAC's iref node is slow (doc/notes/bias-settling-in-the-core.md). The plots on this page were made before it was rebuilt, with the first buffer, and have not been rerun.
 
 ![Start-up at ss_hot in band 7 from the supply ramp, extracted](plots/startup.png)
 
@@ -100,16 +91,16 @@ Pushing at tt, extracted, from the edges runs of the sign-off run of 2026-12-22 
 
 model/vco_model.sv is a real-number model of the core at one corner. It sees the tank from the pair's tap: the shorted line behind the bank's rail on one side, the varactor and the buffer behind theirs on the other. The frequency is where the tank's susceptance cancels the pair's, and the swing is where the pair's large-signal conductance cancels the tank's. Its tables come from the model bench's own block runs at that corner: AC sweeps of the line, each rail, the bank at every code, the varactor at nine tunes and the buffer, and sine-driven runs of the pair at every tail code and of the varactor, at nine swings.
 
-Model against eight transients of the core at 0.6 V tune (`signoff sim ... model --samples 0`, 2026-12-23, extracted):
+Model against eight transients of the core at 0.6 V tune (model bench of the clean-clone CI run of 2026-12-23, commit 6c72502, extracted):
 
 | Corner | Worst error | Band | search_margin_mhz (model) |
 |---|---|---|---|
-| tt | 0.765 % | 0 | -6893.9 |
-| ss_hot | 0.142 % | 7 | -9771.5 |
-| ss_cold | 0.769 % | 0 | -7829.3 |
-| ff_cold | 1.733 % | 0 | -5407.9 |
+| tt | 1.194 % | 0 | -6716.9 |
+| ss_hot | 0.159 % | 7 | -8725.7 |
+| ss_cold | 1.185 % | 0 | -7584.9 |
+| ff_cold | 1.771 % | 1 | -5355.5 |
 
-The model's 0.6 V frequency falls with the band code at every corner. At ff_cold it misses the 1.5 % of the specification, after three recorded attempts (doc/notes/model-agreement-at-ff-cold.md). The search on the model ends on band 0 at every corner, and 79.5 GHz lies outside that band, because the extracted range lies below it. With the band2 and band0 lines swapped at the bank (the planted fault, run by hand at tt), the model's frequency rises at codes 2, 4 and 6 and search_margin_mhz moves from -6893.9 to -7233.5 MHz.
+The model's 0.6 V frequency falls with the band code at every corner. At ff_cold it misses the 1.5 % of the specification, after three recorded attempts (doc/notes/model-agreement-at-ff-cold.md). The search on the model ends on band 0 at every corner, and 79.5 GHz lies outside that band, because the extracted range lies below it. With the band2 and band0 lines swapped at the bank (the planted fault, run by hand at tt on the first buffer's core, 2026-12-23), the model's frequency rises at codes 2, 4 and 6 and search_margin_mhz moves from -6893.9 to -7233.5 MHz.
 
 ![Model against the core at 0.6 V tune, extracted](plots/model.png)
 
@@ -127,12 +118,12 @@ The flow is the kit's stock OpenROAD flow at 50 MHz, timed by OpenSTA with one c
 
 ## Noise
 
-Both figures are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (`signoff sim ... noise`, tt, band 3 at 0.6 V, extracted) gives a loaded Q of 7.0 from the extracted tank, a noise factor of 9.1 with the pair taken at its balanced operating point, and adds the FM of the noise on vtune and on the varactor gates through the tuning gain.
+Both figures are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (clean-clone CI run of 2026-12-23, tt, band 3 at 0.6 V, extracted) gives a loaded Q of 8.28 from the extracted tank, a noise factor of 10.4 with the pair taken at its balanced operating point, and adds the FM of the noise on vtune and on the varactor gates through the tuning gain.
 
 | Row | Limit | Estimate |
 |---|---|---|
-| phase_noise (stretch) | at most -95 dBc/Hz | -103.0 dBc/Hz at 10 MHz |
-| fom (stretch) | at most -170 dBc/Hz | -169.8 dBc/Hz with 10.38 mW of core power |
+| phase_noise (stretch) | at most -95 dBc/Hz | -104.93 dBc/Hz at 10 MHz |
+| fom (stretch) | at most -170 dBc/Hz | -171.82 dBc/Hz with 10.39 mW of core power |
 
 ## Temperature window
 
@@ -146,11 +137,10 @@ The specification names an accumulation-mode sg13_lv varactor. In the kit's RF f
 
 | Row | Figure | Reason |
 |---|---|---|
-| coverage_typical, coverage, coverage_supplies, coverage_mismatch | -8555 to -12273 MHz | the extracted range lies below 77 GHz |
-| output_power, output_power_supplies | -15.16 and -15.2 dBm at ss_hot | the tank's swing at ss_hot |
-| model_agreement | 1.733 % at ff_cold | the pair in the running oscillator |
-| search | -5407.9 to -9771.5 MHz | 79.5 GHz lies outside the extracted range |
-| fom (stretch) | -169.8 dBc/Hz | 0.2 dB short |
+| coverage_typical, coverage, coverage_supplies, coverage_mismatch | -8290 to -11016 MHz | the extracted range lies below 77 GHz |
+| output_power, output_power_supplies | -12.96 dBm at ss_hot | the tank's swing at ss_hot |
+| model_agreement | 1.771 % at ff_cold | the pair in the running oscillator |
+| search | -5355.5 to -8725.7 MHz | 79.5 GHz lies outside the extracted range |
 
 The whole circuit with the band search acting on the transistors through d_cosim (benches/whole_circuit.sp, `signoff sim`, 2026-12-23) closes the loop on the schematic at tt, where the search picks band 2 with 79.5 GHz 1382.1 MHz inside its range. On the extracted core at tt it ends on band 0, 6141 MHz short. ngspice has stopped at d_cosim events in several runs, so that bench is not yet a sign-off row.
 
