@@ -4,7 +4,7 @@ A tuning point on the extracted core solves 6,569 equations, most of them intern
 
 The KLU solver gives the same time points and frequencies for about a fifth less CPU (39 s a point on one run at tt). The start-up and stress decks take it, and run about a third faster with unchanged figures. The tuning and edges decks do not. In a clean-clone CI run with KLU in the tuning deck, the operating point failed ("Transient op failed, timestep too small") at 4 of the 24 points of mismatch sample 1 at ss_hot (odd bands at 0.6 V). The same run cut down to its first six points failed at band 1 at 0.6 V with KLU and ran every point without it.
 
-Trap with a 0.2 ps cap halves the time points and holds the frequency within 3.2 MHz of gear over full tuning runs at tt and ss_hot, but it is not taken either. With the decks stopping at 0.6001 ns, it still stopped with "timestep too small" at the stop time in 4 of the 8 supply combinations of the edges bench at ss_hot on the extracted core (those with vctl at 1.26 V, at the buffer's sink) and at -40 C on the schematic (`python3 blocks/spread.py`). A point that stops gives no figure.
+Trap with a 0.2 ps cap halves the time points and holds the frequency within 3.2 MHz of gear over full tuning runs at tt and ss_hot, but it is not taken either. With the decks stopping at 0.6001 ns, it still stopped with "timestep too small" at the stop time in 4 of the 8 supply combinations of the edges bench at ss_hot on the extracted core (those with vctl at 1.26 V, at the buffer's sink) and at -40 C on the schematic (`python3 blocks/spread.py`). A point that stops gives no figure. A damped trap (xmu=0.45 in place of 0.5) did not help: in the edges run at ss_hot with vctl at 1.26 V and vdd and vbuf at 1.71 V, three of the five points stopped at 0.6 ns with a step of 2.5e-25 s with xmu at 0.5 ("trouble with node band2"), and four of five with xmu at 0.45 (at the pair's npn), `signoff sim ... edges --corner ss_hot` on the extracted core with only the options and tran lines changed.
 
 ## Why trap at 0.2 ps agrees with gear at 0.1 ps
 
