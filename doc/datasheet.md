@@ -75,7 +75,7 @@ Other rows, from the same CI run (extracted):
 | coverage_mismatch | at least 0 MHz | -10967 MHz (ss_hot, sample 1) | missed |
 | overlap_mismatch | at least 0 MHz | +712 MHz (tt, sample 4) | met |
 
-The buffer has Nx=2 followers at 3.6 mA a side. In its block run it settles within 0.3 ns of the ramp at every corner but ss_cold, where it takes 351 ps (doc/blocks/buffer.md, schematic), but in the core it is within 2 % of its current only 0.8 ns after the ramp, because the tail DAC's iref node is slow (doc/notes/bias-settling-in-the-core.md). The plots on this page were made before it was rebuilt, with the first buffer, and have not been rerun.
+The buffer has Nx=2 followers at 3.6 mA a side. In its block run it settles within 0.3 ns of the ramp at every corner but ss_cold, where it takes 351 ps (doc/blocks/buffer.md, schematic), but in the core it is within 2 % of its current only 0.8 ns after the ramp, because the tail DAC's iref node is slow (doc/notes/bias-settling-in-the-core.md). The plots on this page come from the same CI run (its tuning runs at tt, ss_hot and ff_cold, its start-up run at ss_hot in band 7 and its model runs), drawn by `python3 blocks/datasheet_plots.py` from that run's folders.
 
 ![Start-up at ss_hot in band 7 from the supply ramp, extracted](plots/startup.png)
 
