@@ -46,6 +46,6 @@ The pair was then driven alone by a differential sine at 77 GHz from the tail DA
 | Nx=1, 4 um cap | 22.5 | -8.16 | 1.34 | 1.60 | 21.2 |
 | tied bases, Nx=3 (the core's pair) | 82.6 | -19.82 | 2.02 | 5.21 | 61.7 |
 
-Q_pair falls as the current density rises, so Nx=2 with a 5 um cap is the size we take forward. It holds 36.6 to 30.2 fF a side over 0.05 to 0.6 V at ss_hot and 34.4 to 25.6 fF at tt, against 81.0 to 49.9 fF at tt and 82.6 to 61.7 fF at ss_hot for the tied pair, so its capacitance moves about a third as much with swing. Base resistors of 1 um and 1.75 um instead of 3.5 um changed the small-signal Q_pair by under 0.01 and Q_pair at 0.6 V by up to 0.06. At code 3 the same pair reads 1.42 to 1.48. With this pair, the present extracted bank and varactor and the present rails, the tank budget run gives a start-up margin of 0.79 at code 7, 1.0 V and ss_hot (Q_rest 9.1, 291.9 fF a side), so the tank's largest capacitance must come down to about 183 fF a side at ss_hot before the pair starts with the margin of 1.25.
+Q_pair falls as the current density rises and as the coupling cap shrinks, and Nx=1 gives too little conductance, so Nx=2 with a 5 um cap is the size we take forward. It holds 36.6 to 30.2 fF a side over 0.05 to 0.6 V at ss_hot and 34.4 to 25.6 fF at tt, against 81.0 to 49.9 fF at tt and 82.6 to 61.7 fF at ss_hot for the tied pair, so its capacitance moves about a third as much with swing. Base resistors of 1 um and 1.75 um instead of 3.5 um changed the small-signal Q_pair by under 0.01 and Q_pair at 0.6 V by up to 0.06. At code 3 the same pair reads 1.42 to 1.48. With this pair, the present extracted bank and varactor and the present rails, the tank budget run gives a start-up margin of 0.79 at code 7, 1.0 V and ss_hot (Q_rest 9.1, 291.9 fF a side), so the tank's largest capacitance must come down to about 183 fF a side at ss_hot before the pair starts with the margin of 1.25.
 
 The headroom was checked without oscillation, with the collectors on vcc, 2.9 ns after the ramp, over tt, ss_hot, ss_cold, ff_cold and ff at 125 C with 1.71 V. The first sink (emitter rppd 0.5 by 9 um, head resistor 0.5 by 33 um) gives vbase 1.30 to 1.44 V and the tail 0.44 to 0.50 V. Halving both resistors gives 0.38 to 0.40 V of tail, and quartering them 0.32 to 0.33 V. With the first sink vbase is still 0.04 to 0.25 V short 0.3 ns after the ramp (most at ss_cold), because the iref node that feeds its sink is slow (doc/notes/bias-settling-in-the-core.md). The headroom under oscillation and the peak Vce and Vcb at ff_cold are not yet run.
