@@ -36,7 +36,10 @@ rloadn outn 0 50
 * start-up kick, as in the tuning bench
 ikick xvco.tp xvco.tn PULSE(0 10m 1p 0.5p 0.5p 1.5p 1)
 
-.options reltol=1e-3 method=gear
+* Trap at 0.2 ps reads within about 12 MHz of gear at 0.1 ps with half the
+* time points. A record that stopped at 0.6 or 0.6001 ns ended some trap runs
+* with a vanishing last step, so the record stops at 0.60123 ns.
+.options reltol=1e-3 method=trap
 
 .control
 save v(xvco.tp) v(xvco.tn) v(outp) v(outn)
@@ -47,7 +50,7 @@ set wr_vecnames
 alterparam pband = 0
 alterparam pvt = 200
 reset
-tran 0.1p 0.6n 0 0.1p
+tran 0.2p 0.60123n 0 0.2p
 let vd = v(xvco.tp) - v(xvco.tn)
 wrdata edges_b0_v200.dat vd v(outp) v(outn)
 destroy all
@@ -55,7 +58,7 @@ destroy all
 alterparam pband = 0
 alterparam pvt = 1000
 reset
-tran 0.1p 0.6n 0 0.1p
+tran 0.2p 0.60123n 0 0.2p
 let vd = v(xvco.tp) - v(xvco.tn)
 wrdata edges_b0_v1000.dat vd v(outp) v(outn)
 destroy all
@@ -63,7 +66,7 @@ destroy all
 alterparam pband = 1
 alterparam pvt = 200
 reset
-tran 0.1p 0.6n 0 0.1p
+tran 0.2p 0.60123n 0 0.2p
 let vd = v(xvco.tp) - v(xvco.tn)
 wrdata edges_b7_v200.dat vd v(outp) v(outn)
 destroy all
@@ -71,7 +74,7 @@ destroy all
 alterparam pband = 1
 alterparam pvt = 600
 reset
-tran 0.1p 0.6n 0 0.1p
+tran 0.2p 0.60123n 0 0.2p
 let vd = v(xvco.tp) - v(xvco.tn)
 wrdata edges_b7_v600.dat vd v(outp) v(outn)
 destroy all
@@ -79,7 +82,7 @@ destroy all
 alterparam pband = 1
 alterparam pvt = 1000
 reset
-tran 0.1p 0.6n 0 0.1p
+tran 0.2p 0.60123n 0 0.2p
 let vd = v(xvco.tp) - v(xvco.tn)
 wrdata edges_b7_v1000.dat vd v(outp) v(outn)
 destroy all

@@ -43,7 +43,10 @@ rloadn outn 0 50
 * so that 0.6 ns is enough for 20 settled cycles
 ikick xvco.tp xvco.tn PULSE(0 10m 1p 0.5p 0.5p 1.5p 1)
 
-.options reltol=1e-3 method=gear
+* Trap at 0.2 ps reads within about 12 MHz of gear at 0.1 ps with half the
+* time points. A record that stopped at 0.6 or 0.6001 ns ended some trap runs
+* with a vanishing last step, so the record stops at 0.60123 ns.
+.options reltol=1e-3 method=trap
 
 .control
 save v(xvco.tp) v(xvco.tn) v(outp) v(outn)
@@ -58,7 +61,7 @@ foreach b2 0 1
     alterparam pb0 = $b0
     alterparam pvt = $mv
     reset
-    tran 0.1p 0.6n 0 0.1p
+    tran 0.2p 0.60123n 0 0.2p
     let vd = v(xvco.tp) - v(xvco.tn)
     let code = 4*$b2 + 2*$b1 + $b0
     set fname = "tuning_b{$&code}_v{$mv}.dat"

@@ -138,8 +138,8 @@ Further recorded runs go beyond the rows, and each writes its own page. They wer
 
 | Bench | What it runs | Rows | Time a run (one thread) |
 |---|---|---|---|
-| tuning | 24 transients of 0.6 ns at 0.1 ps: every band at vtune 0.2, 0.6 and 1.0 V, tail code 2 | coverage_typical, coverage, coverage_mismatch, overlap, overlap_mismatch, output_power | 22 min extracted, 8 min on the schematic |
-| edges | 5 transients of 0.6 ns: band 0 at both tune ends, band 7 at every tune | coverage_supplies, output_power_supplies | 6.5 min extracted |
+| tuning | 24 transients of 0.6 ns, trap at 0.2 ps: every band at vtune 0.2, 0.6 and 1.0 V, tail code 2 | coverage_typical, coverage, coverage_mismatch, overlap, overlap_mismatch, output_power | about 14 min extracted |
+| edges | 5 transients of 0.6 ns, trap at 0.2 ps: band 0 at both tune ends, band 7 at every tune | coverage_supplies, output_power_supplies | about 2.5 min extracted |
 | startup | 3 ns at 0.5 ps from a 200 ps ramp of every supply and iref, with a seeded noise current across the tank | startup | 2.2 min extracted |
 | stress | tail code 3, bands 0 and 7, vtune 0.2 and 1.0 V, 1.2 ns from the 200 ps ramp | power_total, power_core, oxide | 3.1 min extracted |
 | line | ngspice AC on the generated ladder against the closed form | ladder_match, line_q | under 1 s |
@@ -153,18 +153,18 @@ Further recorded runs go beyond the rows, and each writes its own page. They wer
 | varactor_swing | the drawn varactor driven at the tank's swing, three tunes, settled and through the ramp | varactor_oxide (varactor_pair) | about 2 min |
 | tail_code | the drawn DAC at code 3 | tail_power (tail_dac) | under 1 s |
 
-Every transient deck runs gear integration at reltol 1e-3. The start-up and stress decks take the KLU solver, which gives the same time points as the default solver for about a third less CPU. The tuning and edges decks keep the default solver: with KLU a tuning point costs about a fifth less, but in a clean-clone CI run the operating point failed at 4 of the 24 points of mismatch sample 1 at ss_hot, and the same point ran without it. The noise bench keeps the default solver too, because KLU breaks `.noise`. The kit's RF form made gear at reltol 1e-4 take ten times the time steps (doc/notes/rf-form-time-steps.md). Trap at 0.2 ps would halve a tuning point, but it stops at the end of some records, so it is not used (doc/notes/tuning-point-cost.md).
+Every transient deck runs at reltol 1e-3. The tuning and edges decks take trap integration at 0.2 ps, which reads within about 12 MHz of gear at 0.1 ps with half the time points. Their records stop at 0.60123 ns, because a stop at 0.6 or 0.6001 ns ended some trap runs with a vanishing last step (doc/notes/tuning-point-cost.md). The other transient decks keep gear. The start-up and stress decks take the KLU solver, which gives the same time points as the default solver for about a third less CPU. The tuning and edges decks keep the default solver, because with KLU the operating point failed at 4 of the 24 points of mismatch sample 1 at ss_hot in a clean-clone CI run. The noise bench keeps the default solver too, because KLU breaks `.noise`. The kit's RF form made gear at reltol 1e-4 take ten times the time steps (doc/notes/rf-form-time-steps.md).
 
-CPU time a point on the extracted core, from single `signoff sim` and ngspice runs of 2026-12-23:
+Time a point on the extracted core, from single `signoff sim` and ngspice runs of 2026-12-23 and 2026-12-24, with other runs sharing the machine:
 
-| Bench | CPU a point | Points a run |
+| Bench | Time a point | Points a run |
 |---|---|---|
-| tuning | 50 to 55 s (tt and ss_hot), against the 12 s aimed at | 24 |
-| edges | about 50 s, as a tuning point | 5 |
+| tuning | about 35 s with trap (tt), against the 12 s aimed at; 50 to 55 s with gear | 24 |
+| edges | about 30 s with trap (ss_hot) | 5 |
 | startup | 47 s with KLU (band 7, ss_hot) | 1 |
 | stress | 34 s with KLU (tt) | 4 |
 
-The CI run of the last landing took 5793 s of wall time, over the 30 min that CI aims at. `.ci/run` prints its own wall time as its last line. Most of it is the 16 tuning runs on the extracted core, whose finger-by-finger RF devices cost about 2.5 times the schematic's time. The four block configurations take 1 to 3 min each.
+The CI run of the last landing took 5793 s of wall time, over the 30 min that CI aims at. `.ci/run` prints its own wall time as its last line. Most of it was the 16 tuning runs on the extracted core with gear, whose finger-by-finger RF devices cost about 2.5 times the schematic's time. The four block configurations take 1 to 3 min each.
 
 ## Layout of the repository
 

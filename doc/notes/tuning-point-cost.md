@@ -1,10 +1,24 @@
-# A tuning point costs about 55 s, and neither trap nor KLU is safe there
+# A tuning point costs about 55 s with gear, and trap runs it in half the time points
 
-A tuning point on the extracted core solves 6,569 equations, most of them internal nodes of the band bank's and the varactor pair's MOS devices in the kit's RF form. With gear and a 0.1 ps cap on the step it takes 6,035 time points and about 55 s of CPU, so a tuning run of 24 points takes 22 min. That is over four times the 12 s a point we aim for.
+A tuning point on the extracted core solves 6,569 equations, most of them internal nodes of the band bank's and the varactor pair's MOS devices in the kit's RF form. Extraction gives every finger its own device, so the extracted bank holds 111 devices (42 of them switch fingers) and the varactor 79. With gear and a 0.1 ps cap on the step it takes 6,035 time points and about 55 s of CPU, so a tuning run of 24 points takes 22 min. That is over four times the 12 s a point we aim for.
 
 The KLU solver gives the same time points and frequencies for about a fifth less CPU (39 s a point on one run at tt). The start-up and stress decks take it, and run about a third faster with unchanged figures. The tuning and edges decks do not. In a clean-clone CI run with KLU in the tuning deck, the operating point failed ("Transient op failed, timestep too small") at 4 of the 24 points of mismatch sample 1 at ss_hot (odd bands at 0.6 V). The same run cut down to its first six points failed at band 1 at 0.6 V with KLU and ran every point without it.
 
-Trap with a 0.2 ps cap halves the time points and holds the frequency within 3.2 MHz of gear over full tuning runs at tt and ss_hot, but it is not taken either. With the decks stopping at 0.6001 ns, it still stopped with "timestep too small" at the stop time in 4 of the 8 supply combinations of the edges bench at ss_hot on the extracted core (those with vctl at 1.26 V, at the buffer's sink) and at -40 C on the schematic (`python3 blocks/spread.py`). A point that stops gives no figure. A damped trap (xmu=0.45 in place of 0.5) did not help: in the edges run at ss_hot with vctl at 1.26 V and vdd and vbuf at 1.71 V, three of the five points stopped at 0.6 ns with a step of 2.5e-25 s with xmu at 0.5 ("trouble with node band2"), and four of five with xmu at 0.45 (at the pair's npn), `signoff sim ... edges --corner ss_hot` on the extracted core with only the options and tran lines changed.
+Trap with a 0.2 ps cap halves the time points and holds the frequency within 3.2 MHz of gear over full tuning runs at tt and ss_hot. With the decks stopping at 0.6 or 0.6001 ns, it stopped with "timestep too small" at the stop time in 4 of the 8 supply combinations of the edges bench at ss_hot on the extracted core (those with vctl at 1.26 V, at the buffer's sink) and at -40 C on the schematic (`python3 blocks/spread.py`). A point that stops gives no figure. A damped trap (xmu=0.45 in place of 0.5) and a smaller delmin did not help: in the edges run at ss_hot with vctl at 1.26 V and vdd and vbuf at 1.71 V, three of the five points stopped at 0.6 ns with a step of 2.5e-25 s with xmu at 0.5 ("trouble with node band2"), and four of five with xmu at 0.45 (at the pair's npn), `signoff sim ... edges --corner ss_hot` on the extracted core with only the options and tran lines changed.
+
+## Trap with a stop at 0.60123 ns
+
+The tuning and edges decks now take trap at 0.2 ps with the record stopping at 0.60123 ns. Every point of the following `signoff sim` runs on the extracted core ran to the end, with the decks changed only in their options and tran lines:
+
+| Bench | Corners and samples | Points | Figures against gear at 0.1 ps (clean-clone CI run of 6c72502) |
+|---|---|---|---|
+| edges | tt, ss_hot, ss_cold, ff_cold, each at the eight supply combinations | 160 | edge margins from 12.7 MHz lower to 2.7 MHz higher, output powers within 0.01 dB |
+| tuning | tt | 24 | coverage_margin -8302.2 against -8289.7 MHz, overlap_margin 729.0 against 728.6 MHz |
+| tuning | ff_cold | 24 | coverage_margin -6646.8 against -6636.4 MHz, overlap_margin 811.7 against 813.2 MHz |
+| tuning | ss_hot and its four mismatch samples | 120 | coverage_margin -11013.8 against -11016.4 MHz, coverage_mismatch -10964.8 against -10967.0 MHz, overlap 379.1 against 378.2 MHz |
+| edges, schematic | temp_cold and ff_cold of crossings/spread.toml (-40 C) | 10 | |
+
+The edges combination at ss_hot with vctl at 1.26 V and vdd and vbuf at 1.71 V, which had stopped at 0.6 ns in three of its five points, ran through. The trap runs took about 30 s a point while other runs shared the machine. We do not know why the stop at 0.6001 ns failed where 0.60123 ns does not; if a run still ends with a vanishing step, it gives no figure and fails its row.
 
 ## Why trap at 0.2 ps agrees with gear at 0.1 ps
 
