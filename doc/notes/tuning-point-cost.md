@@ -15,6 +15,7 @@ The tuning and edges decks now take trap at 0.2 ps with the record stopping at 0
 | edges | tt, ss_hot, ss_cold, ff_cold, each at the eight supply combinations | 160 | edge margins from 12.7 MHz lower to 2.7 MHz higher, output powers within 0.01 dB |
 | tuning | tt | 24 | coverage_margin -8302.2 against -8289.7 MHz, overlap_margin 729.0 against 728.6 MHz |
 | tuning | ff_cold | 24 | coverage_margin -6646.8 against -6636.4 MHz, overlap_margin 811.7 against 813.2 MHz |
+| tuning | ss_cold, the four samples at tt and at ff_cold, and two samples at ss_cold (two more were stopped by hand) | 264 | ss_cold coverage_margin -9183.4 against -9175.4 MHz, overlap_margin 378.7 against 384.2 MHz; tt samples' overlap 713.2 at worst against 712.4 MHz |
 | tuning | ss_hot and its four mismatch samples | 120 | coverage_margin -11013.8 against -11016.4 MHz, coverage_mismatch -10964.8 against -10967.0 MHz, overlap 379.1 against 378.2 MHz |
 | edges, schematic | temp_cold and ff_cold of crossings/spread.toml (-40 C) | 10 | |
 
