@@ -17,9 +17,11 @@
 .param wvaractor={sqrt(cvaractor/1.5e-3)} rwvaractor={(2*4.5e-6 + 7*1e-6)/rvaractor}
 .param wbuffer={sqrt(cbuffer/1.5e-3)} rwbuffer={(2*4.5e-6 + 7*1e-6)/rbuffer}
 
-* supply and reference, ramped
-vcc vcc 0 PWL(0 0 200p {vdd})
-iref 0 iref PWL(0 0 200p 355u)
+* supply and reference, ramped from 0, or with held=1 at their levels from the
+* operating point for the settled amplitude
+.param held=0
+vcc vcc 0 PWL(0 {held*vdd} 200p {vdd})
+iref 0 iref PWL(0 {held*355u} 200p 355u)
 rref iref 0 100k
 
 * tank
@@ -55,6 +57,9 @@ xqtail4 tail iref 0 0 npn13G2 Nx=4
 * oscillator the same way at every run
 xkick tp tn startup_kick
 
+* the tuning bench's kick, for the held run only
+ikickheld tp tn PULSE(0 {held*10m} 1p 0.5p 0.5p 1.5p 1)
+
 .options reltol=1e-3 method=gear
 
 .control
@@ -65,6 +70,14 @@ set wr_vecnames
 tran 0.5p 3n 0 0.5p
 let vd = v(tp) - v(tn)
 wrdata startup.dat vd
+destroy all
+
+* settled amplitude, from 1 to 2 ns of the held run
+alterparam held = 1
+reset
+tran 0.5p 2n 0 0.5p
+let vd = v(tp) - v(tn)
+wrdata steady.dat vd
 .endc
 
 .end

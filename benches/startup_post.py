@@ -1,4 +1,4 @@
-"""Start-up settle time of the VCO after the supply ramp."""
+"""Start-up settle time of the VCO after the supply ramp, against the amplitude of a held run."""
 
 import argparse
 import os
@@ -25,20 +25,24 @@ def parse_args(argv):
 def main(argv=None):
     folder, ramp_end = parse_args(argv)
 
+    # startup.dat is the ramped run, steady.dat the same deck held at its operating point
     try:
+        steady = vcomeas.read_wrdata(folder / "steady.dat", columns=2)
+        settled = vcomeas.steady_amplitude(steady[:, 0], steady[:, 1])
         data = vcomeas.read_wrdata(folder / "startup.dat", columns=2)
-        settle, settled = vcomeas.settle_time(data[:, 0], data[:, 1], ramp_end)
+        settle = vcomeas.settle_time(data[:, 0], data[:, 1], ramp_end, settled)
     except vcomeas.MeasureError as error:
         print(f"startup_post: {error}", file=sys.stderr)
         return 1
 
     # A dead oscillator must read as not measured, never as settled
     if settle is None:
-        print(f"oscillator has not started: settled amplitude {settled * 1e3:.1f} mV differential "
-              f"is under {vcomeas.DEAD_AMPLITUDE_V * 1e3:.0f} mV, no settle time")
+        print(f"oscillator has not started: settled amplitude {settled * 1e3:.1f} mV differential, "
+              f"or no swing over {vcomeas.DEAD_AMPLITUDE_V * 1e3:.0f} mV at the end of the ramped run, "
+              "no settle time")
         return 0
 
-    print(f"settled amplitude {settled * 1e3:.1f} mV differential, mean of 2.5 to 3.0 ns")
+    print(f"settled amplitude {settled * 1e3:.1f} mV differential, held run from 1.0 to 2.0 ns")
     print(f"settle_ns = {settle * 1e9:.3f}")
     return 0
 

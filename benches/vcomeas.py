@@ -306,11 +306,40 @@ def _vertex(times, values, when, value):
     return times[1] + x, y0 + slope_left * (x - x0) + curvature * (x - x0) * (x - x1)
 
 
-def settle_time(time, vdiff, ramp_end, window_start=2.5e-9, window_stop=3.0e-9,
-                tolerance=0.1, min_amplitude=DEAD_AMPLITUDE_V, min_half_cycles=2 * MIN_CYCLES):
-    """Settle time after the supply ramp, or None when the oscillator has not started.
+def steady_amplitude(time, vdiff, start=1.0e-9, stop=2.0e-9, drift=0.02, min_half_cycles=2 * MIN_CYCLES):
+    """Mean envelope of a run held at its operating point from the start, from start to stop.
 
-    Returns (settle time or None, settled amplitude).
+    The two halves of the window must agree within drift, so that a run that is still moving
+    can't stand in for the settled amplitude.
+    """
+    if time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"steady record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.1f} ns")
+    _, late = window(time, vdiff, start, stop)
+    if np.max(np.abs(late)) < DEAD_AMPLITUDE_V:
+        return float(np.max(np.abs(late)))
+
+    peak_times, peaks = envelope(time, vdiff)
+    middle = 0.5 * (start + stop)
+    halves = [peaks[(peak_times >= start) & (peak_times < middle)],
+              peaks[(peak_times >= middle) & (peak_times <= stop)]]
+    if min(len(half) for half in halves) < min_half_cycles // 2:
+        raise MeasureError(
+            f"too few cycles in the steady record: {len(halves[0]) + len(halves[1])} half cycles "
+            f"from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, need {min_half_cycles}")
+    first, second = (float(np.mean(half)) for half in halves)
+    if abs(second - first) > drift * max(first, second):
+        raise MeasureError(
+            f"steady record still moving: {first * 1e3:.1f} mV then {second * 1e3:.1f} mV "
+            f"from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return float(np.mean(np.concatenate(halves)))
+
+
+def settle_time(time, vdiff, ramp_end, settled, window_start=2.5e-9, window_stop=3.0e-9,
+                tolerance=0.1, min_amplitude=DEAD_AMPLITUDE_V, min_half_cycles=2 * MIN_CYCLES):
+    """Time after the supply ramp from which the envelope stays within tolerance of settled.
+
+    settled is the amplitude of the same circuit held at its operating point. Returns None when
+    the oscillator has not started, either in that run or by the end of this record.
     """
     if time[-1] < window_stop * (1 - 1e-9):
         raise MeasureError(
@@ -318,11 +347,13 @@ def settle_time(time, vdiff, ramp_end, window_start=2.5e-9, window_stop=3.0e-9,
             f"{window_start * 1e9:.1f} to {window_stop * 1e9:.1f} ns window")
     if time[0] > ramp_end:
         raise MeasureError(f"record starts at {time[0] * 1e9:.3f} ns, after the ramp end")
+    if settled < min_amplitude:
+        return None
 
     # A record without swing has no half cycles to count
     _, late = window(time, vdiff, window_start, window_stop)
     if np.max(np.abs(late)) < min_amplitude:
-        return None, float(np.max(np.abs(late)))
+        return None
 
     peak_times, peaks = envelope(time, vdiff)
     inside = (peak_times >= window_start) & (peak_times <= window_stop)
@@ -330,13 +361,12 @@ def settle_time(time, vdiff, ramp_end, window_start=2.5e-9, window_stop=3.0e-9,
         raise MeasureError(
             f"too few cycles: {np.count_nonzero(inside)} half cycles from "
             f"{window_start * 1e9:.1f} to {window_stop * 1e9:.1f} ns, need {min_half_cycles}")
-    settled = float(np.mean(peaks[inside]))
-    if settled < min_amplitude:
-        return None, settled
+    if np.mean(peaks[inside]) < min_amplitude:
+        return None
 
     outside = (np.abs(peaks - settled) > tolerance * settled) & (peak_times > ramp_end)
     if not np.any(outside):
-        return 0.0, settled
+        return 0.0
     last = int(np.nonzero(outside)[0][-1])
 
     # Interpolate to where the envelope enters the band
@@ -347,4 +377,4 @@ def settle_time(time, vdiff, ramp_end, window_start=2.5e-9, window_stop=3.0e-9,
         if step != 0:
             fraction = min(max((bound - peaks[last]) / step, 0.0), 1.0)
             entry += fraction * (peak_times[last + 1] - peak_times[last])
-    return max(entry - ramp_end, 0.0), settled
+    return max(entry - ramp_end, 0.0)

@@ -83,13 +83,19 @@ def plot_tuning(tuning_root, out):
 
 def plot_startup(startup_folder, out):
     data = vcomeas.read_wrdata(pathlib.Path(startup_folder) / "startup.dat", columns=2)
+    held = vcomeas.read_wrdata(pathlib.Path(startup_folder) / "steady.dat", columns=2)
+    settled = vcomeas.steady_amplitude(held[:, 0], held[:, 1])
     times, peaks = vcomeas.envelope(data[:, 0], data[:, 1])
     if len(times) < 10:
         raise PlotError(f"{startup_folder}: too few half cycles for an envelope")
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(data[:, 0] * 1e9, data[:, 1], linewidth=0.3, color="0.6")
     axis.plot(times * 1e9, peaks, color="C0", label="envelope")
-    axis.set_title(f"start-up, run {pathlib.Path(startup_folder).name}", fontsize=9)
+    for bound in (0.9, 1.1):
+        axis.axhline(bound * settled, color="C3", linewidth=0.6, linestyle="--")
+    axis.axvline(1.7, color="0.3", linewidth=0.6, linestyle=":")
+    axis.set_title(f"start-up, run {pathlib.Path(startup_folder).name}, dashed: 10 % of the held amplitude",
+                   fontsize=9)
     axis.set_xlabel("time from the start of the supply ramp (ns)")
     axis.set_ylabel("v(tp) - v(tn) (V)")
     axis.grid(True, linewidth=0.3)

@@ -303,6 +303,7 @@ def test_tuning_script_time_not_increasing(tuning_folder):
 
 RAMP_END = 0.2 * NS
 STARTUP_FREQUENCY = 77 * GHZ
+SETTLED = 0.6
 
 
 def startup_record(amplitude, stop=3.0 * NS, seed=3):
@@ -311,75 +312,116 @@ def startup_record(amplitude, stop=3.0 * NS, seed=3):
     return time, amplitude(time) * np.sin(2 * np.pi * STARTUP_FREQUENCY * time) + noise
 
 
-def rise(tau):
-    return lambda t: 0.6 * np.where(t > RAMP_END, 1 - np.exp(-(t - RAMP_END) / tau), 0.0)
+def steady_record(amplitude=SETTLED, stop=2.0 * NS, drift=0.0):
+    """A held run: the kick's swing from the start, drifting linearly by drift over the record."""
+    return startup_record(lambda t: amplitude * (1 + drift * t / stop), stop=stop, seed=5)
+
+
+def rise(tau, final=SETTLED):
+    return lambda t: final * np.where(t > RAMP_END, 1 - np.exp(-(t - RAMP_END) / tau), 0.0)
 
 
 def ringing(tau, ring):
     def amplitude(t):
         late = np.maximum(t - RAMP_END, 0.0)
         return np.where(t > RAMP_END,
-                        0.6 * (1 - np.exp(-late / tau) * np.cos(2 * np.pi * ring * late)), 0.0)
+                        SETTLED * (1 - np.exp(-late / tau) * np.cos(2 * np.pi * ring * late)), 0.0)
     return amplitude
 
 
-def expected_settle(amplitude):
-    """Settle time and settled amplitude read off the true envelope on a fine grid."""
+def expected_settle(amplitude, settled=SETTLED):
+    """Settle time read off the true envelope on a fine grid, against settled."""
     grid = np.linspace(RAMP_END, 3.0 * NS, 400001)
-    values = amplitude(grid)
-    settled = np.mean(values[grid >= 2.5 * NS])
-    outside = np.nonzero(np.abs(values - settled) > 0.1 * settled)[0]
-    return (grid[outside[-1]] - RAMP_END if len(outside) else 0.0), settled
+    outside = np.nonzero(np.abs(amplitude(grid) - settled) > 0.1 * settled)[0]
+    return grid[outside[-1]] - RAMP_END if len(outside) else 0.0
 
 
 @pytest.mark.parametrize("amplitude", [rise(30 * PS), rise(0.4 * NS), rise(0.7 * NS),
                                        ringing(0.25 * NS, 2 * GHZ)],
                          ids=["fast", "slow", "too_slow", "overshoot"])
 def test_settle_time_known_envelopes(amplitude):
-    expected, expected_amplitude = expected_settle(amplitude)
-    settle, settled = vcomeas.settle_time(*startup_record(amplitude), RAMP_END)
-    assert settle == pytest.approx(expected, abs=1 / STARTUP_FREQUENCY)
-    assert settled == pytest.approx(expected_amplitude, rel=0.005)
+    settle = vcomeas.settle_time(*startup_record(amplitude), RAMP_END, SETTLED)
+    assert settle == pytest.approx(expected_settle(amplitude), abs=1 / STARTUP_FREQUENCY)
 
 
 def test_settle_time_fast_value():
     # 10 % of a 30 ps exponential is reached after 30 ps * ln 10
-    settle, _ = vcomeas.settle_time(*startup_record(rise(30 * PS)), RAMP_END)
+    settle = vcomeas.settle_time(*startup_record(rise(30 * PS)), RAMP_END, SETTLED)
     assert settle == pytest.approx(30 * PS * math.log(10), abs=1 / STARTUP_FREQUENCY)
 
 
 def test_settle_time_overshoot_is_late():
     # The ringing leaves the band again after first entering it
     amplitude = ringing(0.25 * NS, 2 * GHZ)
-    settle, _ = vcomeas.settle_time(*startup_record(amplitude), RAMP_END)
+    settle = vcomeas.settle_time(*startup_record(amplitude), RAMP_END, SETTLED)
     grid = np.linspace(RAMP_END, 3 * NS, 100001)
     first_entry = grid[np.argmax(amplitude(grid) > 0.54)] - RAMP_END
     assert settle > first_entry + 0.2 * NS
 
 
 def test_settle_time_steady_from_start():
-    settle, _ = vcomeas.settle_time(*startup_record(lambda t: 0.5 + 0 * t), RAMP_END)
+    settle = vcomeas.settle_time(*startup_record(lambda t: SETTLED + 0 * t), RAMP_END, SETTLED)
     assert settle == 0.0
+
+
+@pytest.mark.parametrize("final", [1.15 * SETTLED, 0.85 * SETTLED], ids=["high", "low"])
+def test_settle_time_against_the_held_amplitude(final):
+    # A ramped run that levels off 15 % away from the held run never settles, however
+    # flat its own end is, so it reads the end of the record
+    settle = vcomeas.settle_time(*startup_record(rise(0.1 * NS, final)), RAMP_END, SETTLED)
+    assert settle > 2.7 * NS
+
+
+def test_settle_time_uses_the_given_amplitude():
+    # The same record settles early against its own level and never against one 15 % lower
+    record = startup_record(rise(0.1 * NS))
+    early = vcomeas.settle_time(*record, RAMP_END, SETTLED)
+    late = vcomeas.settle_time(*record, RAMP_END, SETTLED / 1.15)
+    assert early < 0.5 * NS < 2.7 * NS < late
 
 
 @pytest.mark.parametrize("amplitude", [lambda t: 1e-3 + 0 * t, lambda t: 0.095 + 0 * t],
                          ids=["silent", "weak"])
 def test_settle_time_dead(amplitude):
-    settle, settled = vcomeas.settle_time(*startup_record(amplitude), RAMP_END)
-    assert settle is None
-    assert settled < 0.1
+    assert vcomeas.settle_time(*startup_record(amplitude), RAMP_END, SETTLED) is None
+
+
+def test_settle_time_dead_held_run():
+    # A ramped run that swings is no start-up when the held run itself does not oscillate
+    assert vcomeas.settle_time(*startup_record(rise(0.1 * NS)), RAMP_END, 0.05) is None
 
 
 def test_settle_time_weak_with_spike():
     # One spike over 100 mV must not make a weak oscillator read as started
     time, vdiff = startup_record(lambda t: 0.09 + 0 * t)
     vdiff[np.argmin(np.abs(time - 2.7 * NS))] = 0.15
-    settle, _ = vcomeas.settle_time(time, vdiff, RAMP_END)
-    assert settle is None
+    assert vcomeas.settle_time(time, vdiff, RAMP_END, SETTLED) is None
 
 
-def write_startup(folder, time, vdiff):
+def test_steady_amplitude_known():
+    assert vcomeas.steady_amplitude(*steady_record(0.4321)) == pytest.approx(0.4321, rel=0.002)
+
+
+@pytest.mark.parametrize("drift", [0.1, -0.1], ids=["rising", "falling"])
+def test_steady_amplitude_still_moving(drift):
+    with pytest.raises(vcomeas.MeasureError, match="still moving"):
+        vcomeas.steady_amplitude(*steady_record(drift=drift))
+
+
+def test_steady_amplitude_dead():
+    assert vcomeas.steady_amplitude(*steady_record(0.01)) < vcomeas.DEAD_AMPLITUDE_V
+
+
+def test_steady_amplitude_short_record():
+    with pytest.raises(vcomeas.MeasureError, match="steady record ends"):
+        vcomeas.steady_amplitude(*steady_record(stop=1.5 * NS))
+
+
+def write_startup(folder, time, vdiff, steady=None):
     write_wrdata(folder / "startup.dat", ["time", "v(tp)-v(tn)"], [time, vdiff])
+    if steady is None:
+        steady = steady_record()
+    write_wrdata(folder / "steady.dat", ["time", "v(tp)-v(tn)"], list(steady))
 
 
 def test_startup_script_settle(tmp_path):
@@ -388,8 +430,16 @@ def test_startup_script_settle(tmp_path):
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert set(found) == {"settle_ns"}
-    expected = expected_settle(rise(0.4 * NS))[0] / NS
+    expected = expected_settle(rise(0.4 * NS)) / NS
     assert found["settle_ns"] == pytest.approx(expected, abs=1 / STARTUP_FREQUENCY / NS)
+
+
+def test_startup_script_judges_by_the_held_run(tmp_path):
+    # A ramped run that levels off 15 % above the held run reads late, the fault that a
+    # window at the end of the ramped run missed
+    write_startup(tmp_path, *startup_record(rise(0.1 * NS, 1.15 * SETTLED)))
+    found = figures(run_script("startup_post.py", "--dir", tmp_path).stdout)
+    assert found["settle_ns"] > 2.7
 
 
 def test_startup_script_ramp_option(tmp_path):
@@ -400,17 +450,28 @@ def test_startup_script_ramp_option(tmp_path):
 
 
 def test_startup_script_dead(tmp_path):
-    write_startup(tmp_path, *startup_record(lambda t: 2e-3 + 0 * t))
+    write_startup(tmp_path, *startup_record(lambda t: 2e-3 + 0 * t), steady=steady_record(2e-3))
     result = run_script("startup_post.py", "--dir", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "settle_ns" not in result.stdout
     assert "not started" in result.stdout
 
 
-def test_startup_script_missing_file(tmp_path):
+@pytest.mark.parametrize("name", ["startup.dat", "steady.dat"])
+def test_startup_script_missing_file(tmp_path, name):
+    write_startup(tmp_path, *startup_record(rise(30 * PS)))
+    (tmp_path / name).unlink()
     result = run_script("startup_post.py", "--dir", tmp_path)
     assert result.returncode != 0
-    assert "startup.dat" in result.stderr
+    assert name in result.stderr
+    assert "settle_ns" not in result.stdout
+
+
+def test_startup_script_moving_held_run(tmp_path):
+    write_startup(tmp_path, *startup_record(rise(30 * PS)), steady=steady_record(drift=0.2))
+    result = run_script("startup_post.py", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "still moving" in result.stderr
 
 
 def test_startup_script_garbled_line(tmp_path):
