@@ -101,7 +101,7 @@ def block_deck(header, netlist):
         "* varactor",
         *drive("varactor", "varp", "varn"),
         "vtune vtune 0 {ptune}",
-        "xvaractor varp varn vtune vbias 0 varactor_pair",
+        "xvaractor varp varn vtune vbias vcc vctl 0 varactor_pair",
         "* buffer",
         *drive("buffer", "bufp", "bufn"),
         "xbuffer bufp bufn outp outn iref vccbuf 0 vco_buffer",
@@ -217,7 +217,7 @@ def swing_deck(header, netlist):
         lines += [
             *drive(f"varactor{index}", f"var{index}p", f"var{index}n"),
             f"vtune{index} vtune{index} 0 {tune}",
-            f"xvaractor{index} var{index}p var{index}n vtune{index} vbias 0 varactor_pair",
+            f"xvaractor{index} var{index}p var{index}n vtune{index} vbias vcc vctl 0 varactor_pair",
         ]
     for code in TAIL_CODES:
         lines += [

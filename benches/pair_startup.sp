@@ -57,8 +57,8 @@ xqtail4 tail iref 0 0 npn13G2 Nx=4
 * oscillator the same way at every run
 xkick tp tn startup_kick
 
-* the tuning bench's kick, for the held run only
-ikickheld tp tn PULSE(0 {held*10m} 1p 0.5p 0.5p 1.5p 1)
+* kick for the held run only, as in the core's start-up deck
+ikickheld tp tn PULSE(0 {held*5m} 1p 0.5p 0.5p 1.5p 1)
 
 .options reltol=1e-3 method=gear
 

@@ -42,6 +42,8 @@ ikick xvco.tp xvco.tn PULSE(0 10m 250p 0.5p 0.5p 1.5p 1)
 save v(vcc) v(vccbuf) v(vctl) v(iref) v(vtune) i(vcc) i(vccbuf) i(vctl) v(xvco.xtail.pbias) v(xvco.vbias)
 * gate nodes that see the tank swing
 save v(xvco.xbank.gate0) v(xvco.xbank.gate1) v(xvco.xbank.gate2) v(xvco.xbank.xcell0_platen) v(xvco.xbank.xcell0_platep) v(xvco.xbank.xcell1a_platen) v(xvco.xbank.xcell1a_platep) v(xvco.xbank.xcell1b_platen) v(xvco.xbank.xcell1b_platep) v(xvco.xbank.xcell2a_platen) v(xvco.xbank.xcell2a_platep) v(xvco.xbank.xcell2b_platen) v(xvco.xbank.xcell2b_platep) v(xvco.xbank.xcell2c_platen) v(xvco.xbank.xcell2c_platep) v(xvco.xbank.xcell2d_platen) v(xvco.xbank.xcell2d_platep) v(xvco.xvaractor.gaten) v(xvco.xvaractor.gatep)
+* the varactor's start-up sinks and their pulse inverter
+save v(xvco.xvaractor.start) v(xvco.xvaractor.delay)
 foreach band 0 1
  foreach mv 200 1000
   alterparam pband = $band
@@ -94,6 +96,19 @@ foreach band 0 1
   foreach gate gatep gaten
    let across = abs($gate - v(vtune))
    meas tran swing max across from=0 to=1.2n
+   if swing > oxide
+    let oxide = swing
+   end
+  end
+  let start = v(xvco.xvaractor.start)
+  let delay = v(xvco.xvaractor.delay)
+  let sinkp = abs(start - gatep)
+  let sinkn = abs(start - gaten)
+  let pulldown = abs(delay)
+  let pullup = abs(v(vctl) - delay)
+  let output = abs(start - delay)
+  foreach across start sinkp sinkn pulldown pullup output
+   meas tran swing max $across from=0 to=1.2n
    if swing > oxide
     let oxide = swing
    end

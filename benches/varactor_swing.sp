@@ -2,9 +2,10 @@
 
 .param swing=0.4 pvt=0.2 pstart=0
 
-* supply, tune and bias current ramp together in 200 ps from pstart of their
+* supplies, tune and bias current ramp together in 200 ps from pstart of their
 * final values, so pstart=1 starts the record settled
 vcc vcc 0 pwl(0 {pstart * vdd} 200p {vdd})
+vctl vctl 0 pwl(0 {pstart * vctl} 200p {vctl})
 vtune vtune_drive 0 pwl(0 {pstart * pvt} 200p {pvt})
 rtune vtune_drive vtune 1k
 
@@ -20,20 +21,18 @@ btn tn_drive 0 v = v(vcc) * (1 - {swing / vdd} * sin(2 * pi * 77e9 * time))
 rtp tp_drive tp 20
 rtn tn_drive tn 20
 
-* The pair uses neither vctl nor the buffer supply. Both are loaded here only
-* because every corner sets them.
-vctl vctl 0 {vctl}
-rctl vctl 0 10k
+* The pair does not use the buffer supply. It is loaded here only because
+* every corner sets it.
 vbuf vbuf 0 {vbuf}
 rbuf vbuf 0 10k
 
-xdut tp tn vtune vbias 0 varactor_pair
+xdut tp tn vtune vbias vcc vctl 0 varactor_pair
 
 .options reltol=1e-3 method=trap
 
 .control
 set num_threads=1
-save v(vcc) v(tp) v(tn) v(vtune) v(vbias) v(xdut.gatep) v(xdut.gaten)
+save v(vcc) v(vctl) v(tp) v(tn) v(vtune) v(vbias) v(xdut.gatep) v(xdut.gaten) v(xdut.start) v(xdut.delay)
 let oxide = 0
 foreach start 1 0
  foreach mv 200 600 1000
@@ -51,6 +50,20 @@ foreach start 1 0
    let across = vecmax(abs(v(xdut.$gate) - v(vtune)))
    let worst = worst + (across gt worst) * (across - worst)
   end
+
+  * start-up sinks, gate to drain and to ground, and the pulse inverter
+  foreach gate gatep gaten
+   let across = vecmax(abs(v(xdut.start) - v(xdut.$gate)))
+   let worst = worst + (across gt worst) * (across - worst)
+  end
+  foreach node start delay
+   let across = vecmax(abs(v(xdut.$node)))
+   let worst = worst + (across gt worst) * (across - worst)
+  end
+  let across = vecmax(abs(v(vctl) - v(xdut.delay)))
+  let worst = worst + (across gt worst) * (across - worst)
+  let across = vecmax(abs(v(xdut.start) - v(xdut.delay)))
+  let worst = worst + (across gt worst) * (across - worst)
   let peak = vecmax(abs(v(tp) - v(vcc)))
   echo "start $start, vtune $mv mV: tank peak $&peak V, largest oxide voltage $&worst V"
   let oxide = oxide + (worst gt oxide) * (worst - oxide)

@@ -53,7 +53,6 @@ UNUSED = {
         "vbuf": "bank_swing only loads vbuf with 10 kohm",
     },
     "varactor_pair": {
-        "vctl": "varactor_swing only loads vctl with 10 kohm",
         "vbuf": "varactor_swing only loads vbuf with 10 kohm",
     },
     "tail_dac": {

@@ -43,8 +43,8 @@ WEAK_HALF_STEPS = 1.5
 # The running oscillator spreads further than the small-signal tank, because the
 # pair's capacitance follows the swing, so the range takes the largest edge shifts
 # of the spread run (make spread, schematic, doc/blocks/spread.md).
-SPREAD_DOWN = 0.0555
-SPREAD_UP = 0.0369
+SPREAD_DOWN = 0.0551
+SPREAD_UP = 0.0364
 
 
 # netlists
@@ -83,7 +83,8 @@ def block_cases(corner_name):
             [(0, ["alter vband dc = 0"]), (7, [f"alter vband dc = {vctl}"])],
         ),
         "varactor_pair": (
-            ["vtune vtune 0 0.6", f"vbias vbias 0 {VBIAS_V}", "xblock tp tn vtune vbias 0 varactor_pair"],
+            ["vtune vtune 0 0.6", f"vbias vbias 0 {VBIAS_V}", f"vcc vcc 0 {levels['vdd']}", f"vctl vctl 0 {vctl}",
+             "xblock tp tn vtune vbias vcc vctl 0 varactor_pair"],
             [(round(10 * tune), [f"alter vtune dc = {tune}"]) for tune in TUNES_V],
         ),
         "vco_buffer": (

@@ -26,7 +26,7 @@ SVARICAP_CELL = "sg13_hv_svaricap l=0.3u w=9.74u Nx=4"
 
 # The first cut's pair: accumulation-mode sg13_lv_pmos of 1 um fingers, gates
 # at 0.96 vctl through 2 kohm, coupled by 9.6 um cap_cmim.
-FIRST_CUT = """.subckt varactor_pair tp tn vtune vbias gnd
+FIRST_CUT = """.subckt varactor_pair tp tn vtune vbias vcc vctl gnd
 xcouplep tp gatep cap_cmim w=9.6u l=9.6u
 xcouplen tn gaten cap_cmim w=9.6u l=9.6u
 xvarp vtune gatep vtune vtune sg13_lv_pmos w=8u l=1u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
@@ -77,12 +77,19 @@ def gate_level(corner_name, vbias):
     return FIRST_CUT_GATE * float(kitsim.corners()[corner_name]["params"]["vctl"])
 
 
+def supplies(corner_name):
+    """vcc and vctl held, so the start-up sinks stay off."""
+    corner = kitsim.corners()[corner_name]
+    return [f"vcc vcc 0 {corner['vdd']}", f"vctl vctl 0 {corner['params']['vctl']}"]
+
+
 def cv_deck(corner_name, path, vbias):
     body = "\n".join([
         f".include {path}",
         "vtune vtune 0 0.6",
         f"vbias vbias 0 {gate_level(corner_name, vbias)}",
-        "xvar tp tn vtune vbias 0 varactor_pair",
+        *supplies(corner_name),
+        "xvar tp tn vtune vbias vcc vctl 0 varactor_pair",
     ])
     cases = [(step, [f"alter vtune dc = {VTUNE[step]}"]) for step in STEPS]
     return ac_deck(corner_name, f"varactor_pair C-V, {corner_name}", body, cases)
@@ -99,7 +106,8 @@ def transient_deck(corner_name, path, vbias):
         f"vtn tn 0 dc {vdd} sin({vdd} -0.3 77g)",
         "vtune vtune 0 0.6",
         f"vbias vbias 0 {gate_level(corner_name, vbias)}",
-        "xvar tp tn vtune vbias 0 varactor_pair",
+        *supplies(corner_name),
+        "xvar tp tn vtune vbias vcc vctl 0 varactor_pair",
         ".options reltol=1e-3 method=gear",
         ".control", "tran 0.1p 20p", ".endc", ".end", "",
     ])

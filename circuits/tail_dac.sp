@@ -49,13 +49,14 @@ xqbias pbias iref ebias gnd npn13G2 Nx=1
 * 3.1 kohm takes the reference's 120 mV plus Vt ln(4) at 50 uA
 xrbias ebias gnd gnd rppd w=1u l=11.5u
 * The mirror is thin oxide, because a thick-oxide diode needed 1.3 V at ss_hot
-* and put the bias leg deep into saturation. The gate sits 0.6 to 0.8 V under
-* vcc, so no oxide sees more than about 1 V, and 1 um length keeps the output
-* current steady against vcc.
-xpdiode pbias pbias vcc vcc sg13_lv_pmos w=10u l=1u ng=2
-+ as=1.7p ad=1.7p ps=12.68u pd=12.68u
-xpmirror vbias pbias vcc vcc sg13_lv_pmos w=10u l=1u ng=2
-+ as=1.7p ad=1.7p ps=12.68u pd=12.68u
-xrvbias vbias gnd gnd rppd w=1u l=6.9u
+* and put the bias leg deep into saturation. 4 um puts the gate 0.8 to 1.0 V
+* under vcc. At 10 um it sat only 0.53 V under vcc at ff_cold, and the output
+* device's gate to drain reached 1.34 V when the varactor's start-up sinks pull
+* vbias toward ground. 1 um length keeps the output current steady against vcc.
+xpdiode pbias pbias vcc vcc sg13_lv_pmos w=4u l=1u ng=2
++ as=0.68p ad=0.68p ps=6.68u pd=6.68u
+xpmirror vbias pbias vcc vcc sg13_lv_pmos w=4u l=1u ng=2
++ as=0.68p ad=0.68p ps=6.68u pd=6.68u
+xrvbias vbias gnd gnd rppd w=0.5u l=3.45u
 
 .ends tail_dac

@@ -10,7 +10,7 @@ xline linep linen vcc tank_line
 xbus linep linen tp tn bankp bankn varactorp varactorn bufferp buffern tank_bus
 xpair tp tn tail gnd vco_pair
 xbank bankp bankn band2 band1 band0 vctl gnd band_bank
-xvaractor varactorp varactorn vtune vbias gnd varactor_pair
+xvaractor varactorp varactorn vtune vbias vcc vctl gnd varactor_pair
 
 * bias
 xtail tail vbias iref tail1 tail0 vcc vctl gnd tail_dac

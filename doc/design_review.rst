@@ -383,3 +383,9 @@ covering run does not exist yet.
      - serious
      - 12 s for each 0.6 ns transient and 60 s for each 3 ns run.
      - CPU time a point for each bench and CI's wall time, in the README.
+   * - DR-39
+     - The ramp leaves the varactor gates one Vbe up, so the swing at ss_hot
+       stays 15 % high for ns.
+     - serious
+     - Gate sinks pulsed by the ramp of vcc.
+     - Rows startup and startup_tune_ends against the held run.

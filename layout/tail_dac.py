@@ -12,13 +12,13 @@ BASE_R = (8.4, 1.06)
 BIT0_R = (4.2, 1.06)
 BIT1_R = (8.4, 1.06)
 BIAS_R = (1.0, 11.5)
-VBIAS_R = (1.0, 6.9)
+VBIAS_R = (0.5, 3.45)
 INVERTER_N = 0.5
 INVERTER_P = 1.0
 PASS_W = 3.0
 CLAMP_W = 0.5
 SWITCH_L = 0.13
-MIRROR_W = 10.0
+MIRROR_W = 4.0
 MIRROR_L = 1.0
 MIRROR_FINGERS = 2
 
@@ -335,7 +335,7 @@ def draw(layout):
     pen.box("metal2", mirror_x + mirror_w, vbias_y - 0.15, resistor_x + width, vbias_y + 0.15)
     pen.via_row("via1", resistor_x + 0.1, resistor_x + width - 0.1, vbias_y)
     head = origin_y + size + (HEAD_NEAR + HEAD_FAR) / 2
-    pen.stack(resistor_x + width / 2, head, "metal1", "metal4", width - 0.04, 0.3)
+    pen.stack(resistor_x + width / 2, head, "metal1", "metal4", width - 0.04, 0.34)
     pen.box("metal4", resistor_x + width / 2 - 0.2, head, resistor_x + width / 2 + 0.2, bus_gnd)
     pen.stack(resistor_x + width / 2, bus_gnd, "metal4", "metal5", 0.4, BUS_WIDTH)
 

@@ -18,7 +18,7 @@ FIT_FREQUENCY = 77e9
 class TankLine:
     zc: float = 76.0
     eps_eff: float = 14.0
-    leq_target: float = 22.0e-12
+    leq_target: float = 21.4e-12
     leq_frequency: float = 79.5e9
     q_target: float = 20.0
     q_frequency: float = 77e9

@@ -175,18 +175,18 @@ def test_paper_line_at_eps_14():
 
 
 def test_tank_line_q_and_leq():
-    # 22 pH at 79.5 GHz with Q 20 at 77 GHz; Leq(f) rises by about 0.2 % over the range
+    # 21.4 pH at 79.5 GHz with Q 20 at 77 GHz; Leq(f) rises by about 0.2 % over the range
     tank = TankLine()
     assert float(tank.qeq(77e9)) == pytest.approx(20.0, abs=0.2)
-    assert float(tank.leq(79.5e9)) * 1e12 == pytest.approx(22.0, abs=0.01)
+    assert float(tank.leq(79.5e9)) * 1e12 == pytest.approx(21.4, abs=0.01)
     assert float(tank.leq(73.8e9)) < float(tank.leq(79.5e9)) < float(tank.leq(85.6e9))
     assert float(tank.leq(85.6e9)) / float(tank.leq(73.8e9)) == pytest.approx(1.002, abs=0.001)
 
 
 def test_tank_line_solved_size():
-    # a short line is nearly its own L: l = Leq c / (Zc sqrt(eps_eff)), 23.2 um, tan() a little shorter
+    # a short line is nearly its own L: l = Leq c / (Zc sqrt(eps_eff)), 22.6 um, tan() a little shorter
     tank = TankLine()
-    short = 22e-12 * 299_792_458.0 / (76.0 * math.sqrt(14.0))
+    short = 21.4e-12 * 299_792_458.0 / (76.0 * math.sqrt(14.0))
     assert tank.solved_length() == pytest.approx(short, rel=0.01)
     assert tank.solved_length() < short
     assert tank.loss().alpha_f_db_mm / tank.loss().alpha_dc_db_mm == pytest.approx(2.0)

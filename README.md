@@ -11,7 +11,7 @@ Every MOS device that carries the tank's signal (the varactors, the band switche
 ```
                       vcc
                        |
-   tank_line (S-CPS, 22 pH, shorted at vcc)
+   tank_line (S-CPS, 21.4 pH, shorted at vcc)
         |        |
    tank_bus: line end -- bank -- pair -- varactor -- buffer   (rails, 6 um strips 2 um apart)
                  |        |        |           |
@@ -25,7 +25,7 @@ Every MOS device that carries the tank's signal (the varactors, the band switche
 | Block | File | Contents | Drawn |
 |---|---|---|---|
 | vco_pair | circuits/vco_pair.sp | npn13G2 cross-coupled pair, Nx=3 a side | yes |
-| varactor_pair | circuits/varactor_pair.sp | 12 cells a side of sg13_lv_pmos in inversion (three 1 um fingers, RF form), coupling cap_cmim, 2 kohm gate resistors to vbias, npn13G2 gate clamps, vbias filter | yes |
+| varactor_pair | circuits/varactor_pair.sp | 12 cells a side of sg13_lv_pmos in inversion (three 1 um fingers, RF form), coupling cap_cmim, 6 kohm gate resistors to vbias, npn13G2 gate clamps, start-up sinks of sg13_lv_nmos (RF form) pulsed from the ramp of vcc by an inverter on vctl, vbias filter | yes |
 | band_bank | circuits/band_bank.sp | 3-bit bank of cap_cmim units (1, 2 and 4) switched by sg13_lv_nmos in the RF form, follower-held plate bias, bit drivers on vctl | yes |
 | tail_dac | circuits/tail_dac.sp | 2-bit npn13G2 mirror DAC from iref, and the vbias reference (a 50 uA part of iref mirrored by sg13_lv_pmos into 1.8 kohm of rppd) | yes |
 | vco_buffer | circuits/vco_buffer.sp | differential emitter follower on vccbuf, bases AC-coupled and biased from vccbuf, sinks mirrored from iref, series line and shorted stub into 50 ohm | no |
@@ -46,7 +46,7 @@ The specification names an accumulation-mode sg13_lv varactor. No kit device is 
 |---|---|---|
 | vcc | supply | core supply and tank centre tap, 1.8 V |
 | vccbuf | supply | buffer supply, 1.8 V, any level in range whatever vcc is |
-| vctl | supply | control rail for the band and tail switch drivers, 1.2 V; no frequency-setting bias is taken from it |
+| vctl | supply | control rail for the band and tail switch drivers and the varactor's start-up pulse, 1.2 V; no frequency-setting bias is taken from it |
 | gnd | supply | ground |
 | vtune | input | tune voltage, 0.2 to 1.0 V; frequency falls as vtune rises |
 | band2, band1, band0 | input | band code on vctl levels; code 0 is the highest band |
@@ -88,7 +88,7 @@ Two sets of figures are given. The extracted ones of the baobab_tank rows come f
 | phase_noise (stretch) | at most -95 dBc/Hz | -104.93 dBc/Hz (tt, Leeson estimate from .noise) | | met |
 | fom (stretch) | at most -170 dBc/Hz | -171.82 dBc/Hz (tt, estimate from .noise) | | met |
 
-On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (67.7 to 73.4 GHz at tt), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. A line shortened to 13.5 pH centres the extracted range at tt (76.78 to 83.23 GHz in an edges run), but at those frequencies band 7 no longer starts at ss_hot, so the line stays at 22 pH. The buffer was rebuilt with Nx=2 followers at 3.6 mA a side and a small, fast mirror (doc/blocks/buffer.md, doc/notes/buffer-sink-current.md). In its block run its bias settles within 0.3 ns of the ramp at every corner but ss_cold (351 ps), and it loads the tank with 7.87 fF a side at tt against 11 fF before. In the core it comes on more slowly, within 2 % of its current 0.8 ns after the ramp, because the tail DAC's iref node is itself slow (doc/notes/bias-settling-in-the-core.md, on the pending list), so startup and stress run with the buffer coming on during start-up and power_total, averaged from 0.9 to 1.2 ns, takes the buffer within about 2 % of its settled current. With the first buffer the same rows read -12258 MHz (coverage), -15.16 dBm (output_power) and 1.221 ns (startup, buffer not yet biased). The core with the base-coupled pair that the plan asks for was built and drawn but did not start in band 7 at ss_hot on this tank, so the pair keeps its tied bases (doc/notes/coupled-pair-start-up.md). The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
+On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (67.7 to 73.4 GHz at tt), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. A line shortened to 13.5 pH centres the extracted range at tt (76.78 to 83.23 GHz in an edges run), but at those frequencies band 7 no longer starts at ss_hot, so the line stays near its first length, at 21.4 pH since the varactor's start-up sinks (below). The buffer was rebuilt with Nx=2 followers at 3.6 mA a side and a small, fast mirror (doc/blocks/buffer.md, doc/notes/buffer-sink-current.md). In its block run its bias settles within 0.3 ns of the ramp at every corner but ss_cold (351 ps), and it loads the tank with 7.87 fF a side at tt against 11 fF before. In the core it comes on more slowly, within 2 % of its current 0.8 ns after the ramp, because the tail DAC's iref node is itself slow (doc/notes/bias-settling-in-the-core.md, on the pending list), so startup and stress run with the buffer coming on during start-up and power_total, averaged from 0.9 to 1.2 ns, takes the buffer within about 2 % of its settled current. With the first buffer the same rows read -12258 MHz (coverage), -15.16 dBm (output_power) and 1.221 ns (startup, buffer not yet biased). Start-up is judged against the same deck held at its operating point. The supply ramp lifts the varactor gates through their coupling caps until the npn13G2 clamps hold them one Vbe up, and through their bias resistors alone they would take several ns to come back, with the swing 10 to 16 % high meanwhile at ss_hot. Two sg13_lv_nmos sinks, pulsed from the ramp of vcc by an inverter on vctl, pull the gates and vbias down within about 1 ns of the ramp (doc/notes/varactor-gates-after-the-ramp.md). They add about 3 fF to each gate, which a shorter line (21.4 pH, was 22 pH) and larger gate resistors (6 kohm, were 2 kohm) make up for in frequency and swing. The core with the base-coupled pair that the plan asks for was built and drawn but did not start in band 7 at ss_hot on this tank, so the pair keeps its tied bases (doc/notes/coupled-pair-start-up.md). The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
 
 Pushing at tt, extracted, from the edges runs of the sign-off run of 2026-12-22, when the buffer's sinks were still fed by a resistor from vccbuf (each supply from one end of its 5 % to the other, the others at both ends):
 
@@ -119,13 +119,13 @@ While working on one bench, `signoff sim signoff/baobab_tank.toml tuning --corne
 
 ## Runs outside CI
 
-Further recorded runs go beyond the rows, and each writes its own page. They were run on 2026-12-23 from the extracted layouts unless a line says schematic. The crossing benches contain no buffer.
+Further recorded runs go beyond the rows, and each writes its own page, from the extracted layouts unless a line says schematic. `make crossings`, the tank budget, the varactor run and `make spread` were run on 2026-12-24 and 2026-12-25 on this core. The buffer run, `make tailcodes`, `make drift`, `make model-corners` and `make plots` were run on 2026-12-23 on the core before the varactor's gate sinks and the 21.4 pH line, and have not been rerun on this one. The crossing benches contain no buffer.
 
 | Command | Page | What it found |
 |---|---|---|
-| `make crossings` | doc/crossings.md | Each drawn block's bench at ff at 125 C and 1.71 V, at cap and res wcs with ff and hbt bcs, at cap and res bcs with ss and hbt wcs, and with each supply at the other end from the rest. Every crossing is a row of its block's crossing configuration, and the page gives signoff's status and text for each. Signoff passes 51 and misses one: the tail DAC draws 14.05 mW at code 3 at ff with cap and res wcs, against the 14 mW that the specification sets at tt. |
-| `make blocks` | doc/blocks/ | The block runs. The tank budget (`python3 blocks/tank_run.py`, tank.md) gives each block's C and Q a side at 77 GHz on its extracted netlist at tt and ss_hot, the pair against swing, the resonance along the rails and the four share conditions. None of the four closes on this core: the ratio is 1.150 against 1.402, the varactor's weaker half 1.36 band steps at ss_hot against 1.5, the start-up margin 1.20 at code 7 and ss_hot against 1.25, and the sum 1.76. The buffer run (`python3 blocks/buffer_run.py`, schematic, buffer.md) gives 7.87 fF a side at tt, a gain of 0.50 to 0.61 from tank to output, and the current after the ramp at every corner. |
-| `make spread` | doc/blocks/spread.md | The edges bench on the schematic at tt, ss_hot, ff_cold and at corners that change one factor at a time (12 min on 2 cores). The range moves by -5.55 % at ss_hot and +3.69 % at ff_cold. hbt wcs (-2.3 %) and 125 C (-1.9 %) are the largest single factors. |
+| `make crossings` | doc/crossings.md | Each drawn block's bench at ff at 125 C and 1.71 V, at cap and res wcs with ff and hbt bcs, at cap and res bcs with ss and hbt wcs, and with each supply at the other end from the rest. Every crossing is a row of its block's crossing configuration, and the page gives signoff's status and text for each. Signoff passes 51 and misses one: the tail DAC draws 14.06 mW at code 3 at ff with cap and res wcs, against the 14 mW that the specification sets at tt. |
+| `make blocks` | doc/blocks/ | The block runs. The tank budget (`python3 blocks/tank_run.py`, tank.md) gives each block's C and Q a side at 77 GHz on its extracted netlist at tt and ss_hot, the pair against swing, the resonance along the rails and the four share conditions. None of the four closes on this core: the ratio is 1.146 against 1.399, the varactor's weaker half 1.35 band steps at ss_hot against 1.5, the start-up margin 1.20 at code 7 and ss_hot against 1.25, and the sum 1.78. The buffer run (`python3 blocks/buffer_run.py`, schematic, buffer.md) gives 7.87 fF a side at tt, a gain of 0.50 to 0.61 from tank to output, and the current after the ramp at every corner. |
+| `make spread` | doc/blocks/spread.md | The edges bench on the schematic at tt, ss_hot, ff_cold and at corners that change one factor at a time (12 min on 2 cores). The range moves by -5.51 % at ss_hot and +3.64 % at ff_cold. hbt wcs (-2.3 %) and 125 C (-1.9 %) are the largest single factors. |
 | `make tailcodes` | doc/blocks/tail_codes.md | The tuning bench at every tail code and corner. Codes 0 and 1 move the 0.6 V frequency by at most 113 MHz a step from code 2, and code 3 by up to 826 MHz (band 0, ff_cold). Code 0 does not oscillate in bands 5 to 7 at ss_hot. Code 3 gives the most output power (-13.29 dBm at ss_hot). No code keeps coverage at every corner. |
 | `make drift` | doc/blocks/drift.md | The tuning bench at tt from -40 to 125 C. Every band drifts by -15.9 to -16.6 MHz/K at 0.6 V tune. No band reaches 79.5 GHz at 27 C, so there is no temperature window on the extracted core. |
 | `make model-corners` | model/corners/ | The model bench at each corner, whose fitted parameters the search bench reads. Run on 2026-12-23 (worst model error 0.765 % at tt, 0.142 % at ss_hot, 0.769 % at ss_cold, 1.733 % at ff_cold). |
@@ -140,7 +140,7 @@ Further recorded runs go beyond the rows, and each writes its own page. They wer
 |---|---|---|---|
 | tuning | 24 transients of 0.6 ns, trap at 0.2 ps: every band at vtune 0.2, 0.6 and 1.0 V, tail code 2 | coverage_typical, coverage, coverage_mismatch, overlap, overlap_mismatch, output_power | about 14 min extracted |
 | edges | 5 transients of 0.6 ns, trap at 0.2 ps: band 0 at both tune ends, band 7 at every tune | coverage_supplies, output_power_supplies | about 2.5 min extracted |
-| startup | 3 ns at 0.5 ps from a 200 ps ramp of every supply and iref, with a seeded noise current across the tank | startup | 2.2 min extracted |
+| startup | 3 ns at 0.5 ps from a 200 ps ramp of every supply and iref, with a seeded noise current across the tank, then 2 ns of the same deck held at its operating point, whose amplitude from 1 to 2 ns is the settled value | startup, startup_tune_ends | about 1.5 min extracted |
 | stress | tail code 3, bands 0 and 7, vtune 0.2 and 1.0 V, 1.2 ns from the 200 ps ramp | power_total, power_core, oxide | 3.1 min extracted |
 | line | ngspice AC on the generated ladder against the closed form | ladder_match, line_q | under 1 s |
 | model | AC and sine-driven block runs, the fit, the model and the band search in Icarus, and 8 transients of the core at 0.6 V tune | model_agreement, search | about 10 min extracted |
@@ -148,7 +148,7 @@ Further recorded runs go beyond the rows, and each writes its own page. They wer
 | search_bench | the band search in Icarus around each corner's model, ten thresholds, five tester behaviours, start and reset mid-search | logic_bench | 2.5 min |
 | search_reset | reset with inputs at x, high and toggling, clock running and stopped | logic_reset | under 1 s |
 | search_flow | the stock OpenROAD flow on ihp-sg13g2 at 50 MHz, then OpenSTA at each corner alone with a 5 % derate | logic_route, logic_slack_slow, logic_slack_fast | 46 s |
-| pair_startup | the drawn pair on the line and rails with band 7's load, 3 ns from the ramp | pair_startup (vco_pair) | about 1 s |
+| pair_startup | the drawn pair on the line and rails with band 7's load, 3 ns from the ramp, then 2 ns held at its operating point | pair_startup (vco_pair) | about 2 s |
 | bank_swing | the drawn bank driven at 0.35 V a side, every code, through the ramp | bank_oxide (band_bank) | about 27 s |
 | varactor_swing | the drawn varactor driven at the tank's swing, three tunes, settled and through the ramp | varactor_oxide (varactor_pair) | about 2 min |
 | tail_code | the drawn DAC at code 3 | tail_power (tail_dac) | under 1 s |
@@ -161,7 +161,7 @@ Time a point on the extracted core, from single `signoff sim` and ngspice runs o
 |---|---|---|
 | tuning | about 35 s with trap (tt), against the 12 s aimed at; 50 to 55 s with gear | 24 |
 | edges | about 30 s with trap (ss_hot) | 5 |
-| startup | 47 s with KLU (band 7, ss_hot) | 1 |
+| startup | about 90 s with KLU for the ramped and held runs together (ss_hot) | 1 |
 | stress | 34 s with KLU (tt) | 4 |
 
 The CI run of the last landing took 5793 s of wall time, over the 30 min that CI aims at. `.ci/run` prints its own wall time as its last line. Most of it was the 16 tuning runs on the extracted core with gear, whose finger-by-finger RF devices cost about 2.5 times the schematic's time. The four block configurations take 1 to 3 min each.

@@ -3,7 +3,7 @@
 
 The sign-off runs of the four drawn blocks (signoff/NAME.toml) hold each block's row at the locked corners, where process, passives, bipolars, temperature and supplies all move to the same end. Here each block's own bench is run where they move apart, from the extracted layouts. The configurations are crossings/NAME.toml. They copy the locked corners and the limit of the locked row, and give every crossing a row of its own at one corner, so signoff judges each crossing and reports it as an item of its spec check. They do not include the locked limits files, so CI's loop over signoff/ never reads them and a whole `signoff run` of them fails its lock check. They are run as `signoff run crossings/NAME.toml --only spec`, which is no sign-off.
 
-Every figure below comes from the run started 2026-12-23 21:50 UTC by `python3 blocks/crossings.py -j 2 --out build/crossings` on 2 cores, on the extracted layouts, and took 16.5 min.
+Every figure below comes from the run started 2026-12-25 05:03 UTC by `python3 blocks/crossings.py -j 4 --out build/crossings` on 4 cores, on the extracted layouts, and took 9.5 min.
 
 ## Corners
 
@@ -27,7 +27,7 @@ In a supply crossing one supply is at one end of its 5 % and the two others at t
 |---|---|---|---|---|
 | vco_pair | pair_startup | tied | not tied (pair_startup has no vctl) | not tied (pair_startup has no vbuf) |
 | band_bank | bank_swing | tied | tied | not tied (bank_swing only loads vbuf with 10 kohm) |
-| varactor_pair | varactor_swing | tied | not tied (varactor_swing only loads vctl with 10 kohm) | not tied (varactor_swing only loads vbuf with 10 kohm) |
+| varactor_pair | varactor_swing | tied | tied | not tied (varactor_swing only loads vbuf with 10 kohm) |
 | tail_dac | tail_code | tied | tied | not tied (tail_code has no vbuf) |
 
 ## Results
@@ -36,18 +36,18 @@ The status and the text of each row are signoff's own, as its report.json gives 
 
 | Block | Crossing | Corner | Row | Figure | Signoff |
 |---|---|---|---|---|---|
-| vco_pair | tt, for reference | tt | pair_startup_tt | 0.214 ns | pass, 0.214 ns (at most 1.5) at tt |
-| vco_pair | ff at 125 C and vdd 1.71 V, passives and hbt bcs | ff_hot_low | pair_startup_ff_hot_low | 0.158 ns | pass, 0.158 ns (at most 1.5) at ff_hot_low |
+| vco_pair | tt, for reference | tt | pair_startup_tt | 0.215 ns | pass, 0.215 ns (at most 1.5) at tt |
+| vco_pair | ff at 125 C and vdd 1.71 V, passives and hbt bcs | ff_hot_low | pair_startup_ff_hot_low | 0.16 ns | pass, 0.16 ns (at most 1.5) at ff_hot_low |
 | vco_pair | ff and hbt bcs against cap and res wcs, -40 C | ff_cold_rc_wcs | pair_startup_ff_cold_rc_wcs | 0.128 ns | pass, 0.128 ns (at most 1.5) at ff_cold_rc_wcs |
-| vco_pair | ss and hbt wcs against cap and res bcs, 125 C | ss_hot_rc_bcs | pair_startup_ss_hot_rc_bcs | 0.568 ns | pass, 0.568 ns (at most 1.5) at ss_hot_rc_bcs |
-| vco_pair | vdd 1.89, vctl and vbuf not tied | tt | pair_startup_vdd_high_tt | 0.201 ns | pass, 0.201 ns (at most 1.5) at tt vdd=1.89 |
-| vco_pair | vdd 1.89, vctl and vbuf not tied | ss_hot | pair_startup_vdd_high_ss_hot | 1.199 ns | pass, 1.199 ns (at most 1.5) at ss_hot vdd=1.89 |
-| vco_pair | vdd 1.89, vctl and vbuf not tied | ss_cold | pair_startup_vdd_high_ss_cold | 0.291 ns | pass, 0.291 ns (at most 1.5) at ss_cold vdd=1.89 |
+| vco_pair | ss and hbt wcs against cap and res bcs, 125 C | ss_hot_rc_bcs | pair_startup_ss_hot_rc_bcs | 0.596 ns | pass, 0.596 ns (at most 1.5) at ss_hot_rc_bcs |
+| vco_pair | vdd 1.89, vctl and vbuf not tied | tt | pair_startup_vdd_high_tt | 0.203 ns | pass, 0.203 ns (at most 1.5) at tt vdd=1.89 |
+| vco_pair | vdd 1.89, vctl and vbuf not tied | ss_hot | pair_startup_vdd_high_ss_hot | 1.294 ns | pass, 1.294 ns (at most 1.5) at ss_hot vdd=1.89 |
+| vco_pair | vdd 1.89, vctl and vbuf not tied | ss_cold | pair_startup_vdd_high_ss_cold | 0.289 ns | pass, 0.289 ns (at most 1.5) at ss_cold vdd=1.89 |
 | vco_pair | vdd 1.89, vctl and vbuf not tied | ff_cold | pair_startup_vdd_high_ff_cold | 0.108 ns | pass, 0.108 ns (at most 1.5) at ff_cold vdd=1.89 |
-| vco_pair | vdd 1.71, vctl and vbuf not tied | tt | pair_startup_vdd_low_tt | 0.228 ns | pass, 0.228 ns (at most 1.5) at tt vdd=1.71 |
-| vco_pair | vdd 1.71, vctl and vbuf not tied | ss_hot | pair_startup_vdd_low_ss_hot | 1.236 ns | pass, 1.236 ns (at most 1.5) at ss_hot vdd=1.71 |
-| vco_pair | vdd 1.71, vctl and vbuf not tied | ss_cold | pair_startup_vdd_low_ss_cold | 0.311 ns | pass, 0.311 ns (at most 1.5) at ss_cold vdd=1.71 |
-| vco_pair | vdd 1.71, vctl and vbuf not tied | ff_cold | pair_startup_vdd_low_ff_cold | 0.129 ns | pass, 0.129 ns (at most 1.5) at ff_cold vdd=1.71 |
+| vco_pair | vdd 1.71, vctl and vbuf not tied | tt | pair_startup_vdd_low_tt | 0.229 ns | pass, 0.229 ns (at most 1.5) at tt vdd=1.71 |
+| vco_pair | vdd 1.71, vctl and vbuf not tied | ss_hot | pair_startup_vdd_low_ss_hot | 1.347 ns | pass, 1.347 ns (at most 1.5) at ss_hot vdd=1.71 |
+| vco_pair | vdd 1.71, vctl and vbuf not tied | ss_cold | pair_startup_vdd_low_ss_cold | 0.309 ns | pass, 0.309 ns (at most 1.5) at ss_cold vdd=1.71 |
+| vco_pair | vdd 1.71, vctl and vbuf not tied | ff_cold | pair_startup_vdd_low_ff_cold | 0.128 ns | pass, 0.128 ns (at most 1.5) at ff_cold vdd=1.71 |
 | vco_pair | vdd 1.71, vctl 1.26, vbuf 1.71 | - | - | not run | not run (pair_startup has no vctl) |
 | vco_pair | vdd 1.89, vctl 1.14, vbuf 1.89 | - | - | not run | not run (pair_startup has no vctl) |
 | vco_pair | vdd 1.71, vctl 1.14, vbuf 1.89 | - | - | not run | not run (pair_startup has no vbuf) |
@@ -68,38 +68,36 @@ The status and the text of each row are signoff's own, as its report.json gives 
 | band_bank | vdd 1.71, vctl 1.14, vbuf 1.89 | - | - | not run | not run (bank_swing only loads vbuf with 10 kohm) |
 | band_bank | vdd 1.89, vctl 1.26, vbuf 1.71 | - | - | not run | not run (bank_swing only loads vbuf with 10 kohm) |
 | band_bank | item of the configuration | - | corners | - | pass, tt, ff_hot_low, ff_cold_rc_wcs, ss_hot_rc_bcs, ss_hot and 2 more |
-| varactor_pair | tt, for reference | tt | varactor_oxide_tt | 1.16979 V | pass, 1.16979 V (at most 1.32) at tt |
-| varactor_pair | ff at 125 C and vdd 1.71 V, passives and hbt bcs | ff_hot_low | varactor_oxide_ff_hot_low | 1.17513 V | pass, 1.17513 V (at most 1.32) at ff_hot_low |
-| varactor_pair | ff and hbt bcs against cap and res wcs, -40 C | ff_cold_rc_wcs | varactor_oxide_ff_cold_rc_wcs | 1.16201 V | pass, 1.16201 V (at most 1.32) at ff_cold_rc_wcs |
-| varactor_pair | ss and hbt wcs against cap and res bcs, 125 C | ss_hot_rc_bcs | varactor_oxide_ss_hot_rc_bcs | 1.17639 V | pass, 1.17639 V (at most 1.32) at ss_hot_rc_bcs |
-| varactor_pair | vdd 1.89, vctl and vbuf not tied | tt | varactor_oxide_vdd_high_tt | 1.16979 V | pass, 1.16979 V (at most 1.32) at tt vdd=1.89 |
-| varactor_pair | vdd 1.89, vctl and vbuf not tied | ss_hot | varactor_oxide_vdd_high_ss_hot | 1.16245 V | pass, 1.16245 V (at most 1.32) at ss_hot vdd=1.89 |
-| varactor_pair | vdd 1.89, vctl and vbuf not tied | ss_cold | varactor_oxide_vdd_high_ss_cold | 1.16334 V | pass, 1.16334 V (at most 1.32) at ss_cold vdd=1.89 |
-| varactor_pair | vdd 1.89, vctl and vbuf not tied | ff_cold | varactor_oxide_vdd_high_ff_cold | 1.17535 V | pass, 1.17535 V (at most 1.32) at ff_cold vdd=1.89 |
-| varactor_pair | vdd 1.71, vctl and vbuf not tied | tt | varactor_oxide_vdd_low_tt | 1.16979 V | pass, 1.16979 V (at most 1.32) at tt vdd=1.71 |
-| varactor_pair | vdd 1.71, vctl and vbuf not tied | ss_hot | varactor_oxide_vdd_low_ss_hot | 1.16245 V | pass, 1.16245 V (at most 1.32) at ss_hot vdd=1.71 |
-| varactor_pair | vdd 1.71, vctl and vbuf not tied | ss_cold | varactor_oxide_vdd_low_ss_cold | 1.16334 V | pass, 1.16334 V (at most 1.32) at ss_cold vdd=1.71 |
-| varactor_pair | vdd 1.71, vctl and vbuf not tied | ff_cold | varactor_oxide_vdd_low_ff_cold | 1.17535 V | pass, 1.17535 V (at most 1.32) at ff_cold vdd=1.71 |
-| varactor_pair | vdd 1.71, vctl 1.26, vbuf 1.71 | - | - | not run | not run (varactor_swing only loads vctl with 10 kohm) |
-| varactor_pair | vdd 1.89, vctl 1.14, vbuf 1.89 | - | - | not run | not run (varactor_swing only loads vctl with 10 kohm) |
+| varactor_pair | tt, for reference | tt | varactor_oxide_tt | 1.17796 V | pass, 1.17796 V (at most 1.32) at tt |
+| varactor_pair | ff at 125 C and vdd 1.71 V, passives and hbt bcs | ff_hot_low | varactor_oxide_ff_hot_low | 1.173 V | pass, 1.173 V (at most 1.32) at ff_hot_low |
+| varactor_pair | ff and hbt bcs against cap and res wcs, -40 C | ff_cold_rc_wcs | varactor_oxide_ff_cold_rc_wcs | 1.31192 V | pass, 1.31192 V (at most 1.32) at ff_cold_rc_wcs |
+| varactor_pair | ss and hbt wcs against cap and res bcs, 125 C | ss_hot_rc_bcs | varactor_oxide_ss_hot_rc_bcs | 1.17419 V | pass, 1.17419 V (at most 1.32) at ss_hot_rc_bcs |
+| varactor_pair | vdd 1.89, vctl 1.14, vbuf not tied | tt | varactor_oxide_vdd_high_vctl_low_tt | 1.19358 V | pass, 1.19358 V (at most 1.32) at tt vctl=1.14 vdd=1.89 |
+| varactor_pair | vdd 1.89, vctl 1.14, vbuf not tied | ss_hot | varactor_oxide_vdd_high_vctl_low_ss_hot | 1.194 V | pass, 1.194 V (at most 1.32) at ss_hot vctl=1.14 vdd=1.89 |
+| varactor_pair | vdd 1.89, vctl 1.14, vbuf not tied | ss_cold | varactor_oxide_vdd_high_vctl_low_ss_cold | 1.19368 V | pass, 1.19368 V (at most 1.32) at ss_cold vctl=1.14 vdd=1.89 |
+| varactor_pair | vdd 1.89, vctl 1.14, vbuf not tied | ff_cold | varactor_oxide_vdd_high_vctl_low_ff_cold | 1.19312 V | pass, 1.19312 V (at most 1.32) at ff_cold vctl=1.14 vdd=1.89 |
+| varactor_pair | vdd 1.71, vctl 1.26, vbuf not tied | tt | varactor_oxide_vdd_low_vctl_high_tt | 1.26908 V | pass, 1.26908 V (at most 1.32) at tt vctl=1.26 vdd=1.71 |
+| varactor_pair | vdd 1.71, vctl 1.26, vbuf not tied | ss_hot | varactor_oxide_vdd_low_vctl_high_ss_hot | 1.24815 V | pass, 1.24815 V (at most 1.32) at ss_hot vctl=1.26 vdd=1.71 |
+| varactor_pair | vdd 1.71, vctl 1.26, vbuf not tied | ss_cold | varactor_oxide_vdd_low_vctl_high_ss_cold | 1.30319 V | pass, 1.30319 V (at most 1.32) at ss_cold vctl=1.26 vdd=1.71 |
+| varactor_pair | vdd 1.71, vctl 1.26, vbuf not tied | ff_cold | varactor_oxide_vdd_low_vctl_high_ff_cold | 1.28732 V | pass, 1.28732 V (at most 1.32) at ff_cold vctl=1.26 vdd=1.71 |
 | varactor_pair | vdd 1.71, vctl 1.14, vbuf 1.89 | - | - | not run | not run (varactor_swing only loads vbuf with 10 kohm) |
 | varactor_pair | vdd 1.89, vctl 1.26, vbuf 1.71 | - | - | not run | not run (varactor_swing only loads vbuf with 10 kohm) |
 | varactor_pair | item of the configuration | - | corners | - | pass, tt, ff_hot_low, ff_cold_rc_wcs, ss_hot_rc_bcs, ss_hot and 2 more |
-| tail_dac | tt, for reference | tt | tail_power_tt | 11.7739 mW | pass, 11.7739 mW (at most 14) at tt |
-| tail_dac | ff at 125 C and vdd 1.71 V, passives and hbt bcs | ff_hot_low | tail_power_ff_hot_low | 10.5211 mW | pass, 10.5211 mW (at most 14) at ff_hot_low |
-| tail_dac | ff and hbt bcs against cap and res wcs, -40 C | ff_cold_rc_wcs | tail_power_ff_cold_rc_wcs | 14.0509 mW | **fail**, 14.0509 mW (at most 14) at ff_cold_rc_wcs |
-| tail_dac | ss and hbt wcs against cap and res bcs, 125 C | ss_hot_rc_bcs | tail_power_ss_hot_rc_bcs | 9.05773 mW | pass, 9.05773 mW (at most 14) at ss_hot_rc_bcs |
-| tail_dac | vdd 1.89, vctl 1.14, vbuf not tied | tt | tail_power_vdd_high_vctl_low_tt | 12.3569 mW | pass, 12.3569 mW (at most 14) at tt vctl=1.14 vdd=1.89 |
-| tail_dac | vdd 1.89, vctl 1.14, vbuf not tied | ss_hot | tail_power_vdd_high_vctl_low_ss_hot | 10.6744 mW | pass, 10.6744 mW (at most 14) at ss_hot vctl=1.14 vdd=1.89 |
-| tail_dac | vdd 1.89, vctl 1.14, vbuf not tied | ss_cold | tail_power_vdd_high_vctl_low_ss_cold | 12.9364 mW | pass, 12.9364 mW (at most 14) at ss_cold vctl=1.14 vdd=1.89 |
-| tail_dac | vdd 1.89, vctl 1.14, vbuf not tied | ff_cold | tail_power_vdd_high_vctl_low_ff_cold | 13.1956 mW | pass, 13.1956 mW (at most 14) at ff_cold vctl=1.14 vdd=1.89 |
-| tail_dac | vdd 1.71, vctl 1.26, vbuf not tied | tt | tail_power_vdd_low_vctl_high_tt | 11.191 mW | pass, 11.191 mW (at most 14) at tt vctl=1.26 vdd=1.71 |
-| tail_dac | vdd 1.71, vctl 1.26, vbuf not tied | ss_hot | tail_power_vdd_low_vctl_high_ss_hot | 9.65685 mW | pass, 9.65685 mW (at most 14) at ss_hot vctl=1.26 vdd=1.71 |
-| tail_dac | vdd 1.71, vctl 1.26, vbuf not tied | ss_cold | tail_power_vdd_low_vctl_high_ss_cold | 11.7168 mW | pass, 11.7168 mW (at most 14) at ss_cold vctl=1.26 vdd=1.71 |
-| tail_dac | vdd 1.71, vctl 1.26, vbuf not tied | ff_cold | tail_power_vdd_low_vctl_high_ff_cold | 11.9541 mW | pass, 11.9541 mW (at most 14) at ff_cold vctl=1.26 vdd=1.71 |
+| tail_dac | tt, for reference | tt | tail_power_tt | 11.7858 mW | pass, 11.7858 mW (at most 14) at tt |
+| tail_dac | ff at 125 C and vdd 1.71 V, passives and hbt bcs | ff_hot_low | tail_power_ff_hot_low | 10.5316 mW | pass, 10.5316 mW (at most 14) at ff_hot_low |
+| tail_dac | ff and hbt bcs against cap and res wcs, -40 C | ff_cold_rc_wcs | tail_power_ff_cold_rc_wcs | 14.0599 mW | **fail**, 14.0599 mW (at most 14) at ff_cold_rc_wcs |
+| tail_dac | ss and hbt wcs against cap and res bcs, 125 C | ss_hot_rc_bcs | tail_power_ss_hot_rc_bcs | 9.07119 mW | pass, 9.07119 mW (at most 14) at ss_hot_rc_bcs |
+| tail_dac | vdd 1.89, vctl 1.14, vbuf not tied | tt | tail_power_vdd_high_vctl_low_tt | 12.3688 mW | pass, 12.3688 mW (at most 14) at tt vctl=1.14 vdd=1.89 |
+| tail_dac | vdd 1.89, vctl 1.14, vbuf not tied | ss_hot | tail_power_vdd_high_vctl_low_ss_hot | 10.6887 mW | pass, 10.6887 mW (at most 14) at ss_hot vctl=1.14 vdd=1.89 |
+| tail_dac | vdd 1.89, vctl 1.14, vbuf not tied | ss_cold | tail_power_vdd_high_vctl_low_ss_cold | 12.949 mW | pass, 12.949 mW (at most 14) at ss_cold vctl=1.14 vdd=1.89 |
+| tail_dac | vdd 1.89, vctl 1.14, vbuf not tied | ff_cold | tail_power_vdd_high_vctl_low_ff_cold | 13.2041 mW | pass, 13.2041 mW (at most 14) at ff_cold vctl=1.14 vdd=1.89 |
+| tail_dac | vdd 1.71, vctl 1.26, vbuf not tied | tt | tail_power_vdd_low_vctl_high_tt | 11.2028 mW | pass, 11.2028 mW (at most 14) at tt vctl=1.26 vdd=1.71 |
+| tail_dac | vdd 1.71, vctl 1.26, vbuf not tied | ss_hot | tail_power_vdd_low_vctl_high_ss_hot | 9.67069 mW | pass, 9.67069 mW (at most 14) at ss_hot vctl=1.26 vdd=1.71 |
+| tail_dac | vdd 1.71, vctl 1.26, vbuf not tied | ss_cold | tail_power_vdd_low_vctl_high_ss_cold | 11.7297 mW | pass, 11.7297 mW (at most 14) at ss_cold vctl=1.26 vdd=1.71 |
+| tail_dac | vdd 1.71, vctl 1.26, vbuf not tied | ff_cold | tail_power_vdd_low_vctl_high_ff_cold | 11.9626 mW | pass, 11.9626 mW (at most 14) at ff_cold vctl=1.26 vdd=1.71 |
 | tail_dac | vdd 1.71, vctl 1.14, vbuf 1.89 | - | - | not run | not run (tail_code has no vbuf) |
 | tail_dac | vdd 1.89, vctl 1.26, vbuf 1.71 | - | - | not run | not run (tail_code has no vbuf) |
 | tail_dac | item of the configuration | - | corners | - | pass, tt, ff_hot_low, ff_cold_rc_wcs, ss_hot_rc_bcs, ss_hot and 2 more |
 
-Signoff gives 51 items pass, 1 fail and 0 error. 0 entries failed here and 12 crossings were not run.
-signoff fails tail_dac's row tail_power_ff_cold_rc_wcs (ff and hbt bcs against cap and res wcs, -40 C) with 14.0509 mW (at most 14) at ff_cold_rc_wcs.
+Signoff gives 51 items pass, 1 fail and 0 error. 0 entries failed here and 10 crossings were not run.
+signoff fails tail_dac's row tail_power_ff_cold_rc_wcs (ff and hbt bcs against cap and res wcs, -40 C) with 14.0599 mW (at most 14) at ff_cold_rc_wcs.

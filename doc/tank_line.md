@@ -8,8 +8,8 @@ A shorted line shorter than a quarter wave looks like an inductor of Leq = Zc ta
 
 We take Zc = 76 ohm from the S-CPS of Section III.B of the same paper and an effective permittivity of 14, which reproduces the paper's 107 pH at 80 GHz for 98.4 um (Section III.C; a line module test checks it). The module then solves two things:
 
-- the length for a differential Leq of 22 pH at 79.5 GHz, which comes out at 23.03 um (beta l = 0.14 rad there);
-- one common factor on the paper's typical loss (0.2 and 0.4 dB/mm, f0 = 60 GHz) that gives Q = 20 at 77 GHz. The factor is 3.96, so alpha is 0.793 + 1.585 sqrt(f/60 GHz) dB/mm, or 2.59 dB/mm at 77 GHz.
+- the length for a differential Leq of 21.4 pH at 79.5 GHz, which comes out at 22.41 um (beta l = 0.14 rad there);
+- one common factor on the paper's typical loss (0.2 and 0.4 dB/mm, f0 = 60 GHz) that gives Q = 20 at 77 GHz. The factor is 3.97, so alpha is 0.793 + 1.586 sqrt(f/60 GHz) dB/mm, or 2.59 dB/mm at 77 GHz.
 
 The line is short because the rails that join it to the blocks add about 34 pH of their own (see Tank rails), and the tank's capacitance is large in the kit's RF form.
 
@@ -23,10 +23,10 @@ The ladder has 12 symmetric T sections. Each section puts half its series R and 
 
 | Element | Per section |
 |---|---|
-| Series R (loop) | 0.0435 ohm |
-| Series L (loop) | 1.821 pH |
-| Shunt C | 0.315 fF |
-| Shunt G (written as a resistor) | 132.9 kohm |
+| Series R (loop) | 0.0423 ohm |
+| Series L (loop) | 1.772 pH |
+| Shunt C | 0.307 fF |
+| Shunt G (written as a resistor) | 136.4 kohm |
 
 Note that a fixed R cannot follow the sqrt(f) loss, so R and G are fitted at 77 GHz and the ladder's Q is exact there only. Away from 77 GHz its Q scales nearly with frequency and drifts from the closed form (see the table). We split alpha evenly between R and G (R/L = G/C). This keeps Zc real, as the Zc tanh(gamma l) form assumes. With all of the loss in R the ladder's Q comes out near half the closed form's.
 
@@ -46,10 +46,10 @@ The figures below come from `python3 -m tankline table`, so they belong to the l
 
 | Frequency (GHz) | Leq, closed form (pH) | Leq, ladder (pH) | Q, closed form | Q, ladder |
 |---|---|---|---|---|
-| 73.8 | 21.98 | 21.98 | 19.47 | 19.19 |
-| 77 | 21.99 | 21.99 | 20.00 | 20.00 |
-| 79.5 | 22.00 | 22.00 | 20.40 | 20.63 |
-| 85.6 | 22.02 | 22.02 | 21.36 | 22.17 |
+| 73.8 | 21.38 | 21.38 | 19.47 | 19.19 |
+| 77 | 21.39 | 21.39 | 20.00 | 20.00 |
+| 79.5 | 21.40 | 21.40 | 20.40 | 20.63 |
+| 85.6 | 21.42 | 21.42 | 21.36 | 22.17 |
 
 73.8 and 85.6 GHz are the bottom and top of the typical tuning range in the plan. At the top the ladder overstates Q by about 4 %, which is optimistic for start-up and amplitude in band 0.
 

@@ -7,19 +7,19 @@ factor of tt.
 
 | Corner | Changes | Top (GHz) | Bottom (GHz) | Top shift (%) | Bottom shift (%) |
 |---|---|---|---|---|---|
-| tt | nothing | 85.070 | 75.945 | +0.00 | +0.00 |
-| ss_hot | the locked ss_hot corner | 80.774 | 71.732 | -5.05 | -5.55 |
-| ff_cold | the locked ff_cold corner | 87.279 | 78.744 | +2.60 | +3.69 |
-| temp_hot | 125 C | 83.411 | 74.578 | -1.95 | -1.80 |
-| temp_cold | -40 C | 85.643 | 76.597 | +0.67 | +0.86 |
-| process_ss | MOS ss | 85.409 | 76.368 | +0.40 | +0.56 |
-| process_ff | MOS ff | 84.643 | 75.514 | -0.50 | -0.57 |
-| hbt_wcs | hbt wcs | 83.315 | 74.205 | -2.06 | -2.29 |
-| hbt_bcs | hbt bcs | 86.375 | 77.476 | +1.53 | +2.02 |
-| cap_wcs | cap wcs | 84.547 | 74.791 | -0.61 | -1.52 |
-| cap_bcs | cap bcs | 85.655 | 77.158 | +0.69 | +1.60 |
-| res_wcs | res wcs | 84.918 | 75.954 | -0.18 | +0.01 |
-| res_bcs | res bcs | 85.215 | 75.926 | +0.17 | -0.03 |
-| supplies_low | vdd, vctl and vbuf 5 % low | 85.045 | 75.930 | -0.03 | -0.02 |
+| tt | nothing | 85.062 | 76.089 | +0.00 | +0.00 |
+| ss_hot | the locked ss_hot corner | 80.792 | 71.899 | -5.02 | -5.51 |
+| ff_cold | the locked ff_cold corner | 87.235 | 78.862 | +2.55 | +3.64 |
+| temp_hot | 125 C | 83.420 | 74.730 | -1.93 | -1.79 |
+| temp_cold | -40 C | 85.629 | 76.735 | +0.67 | +0.85 |
+| process_ss | MOS ss | 85.399 | 76.512 | +0.40 | +0.56 |
+| process_ff | MOS ff | 84.637 | 75.658 | -0.50 | -0.57 |
+| hbt_wcs | hbt wcs | 83.318 | 74.361 | -2.05 | -2.27 |
+| hbt_bcs | hbt bcs | 86.346 | 77.609 | +1.51 | +2.00 |
+| cap_wcs | cap wcs | 84.543 | 74.947 | -0.61 | -1.50 |
+| cap_bcs | cap bcs | 85.643 | 77.289 | +0.68 | +1.58 |
+| res_wcs | res wcs | 84.913 | 76.095 | -0.18 | +0.01 |
+| res_bcs | res bcs | 85.202 | 76.075 | +0.16 | -0.02 |
+| supplies_low | vdd, vctl and vbuf 5 % low | 85.039 | 76.074 | -0.03 | -0.02 |
 
-The largest fall is -5.55 % at ss_hot and the largest rise +3.69 % at ff_cold, against a target of 3 % either way.
+The largest fall is -5.51 % at ss_hot and the largest rise +3.64 % at ff_cold, against a target of 3 % either way.

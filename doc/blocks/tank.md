@@ -12,15 +12,15 @@ capacitance and conductance taken from the fundamental of its current.
 |---|---|---|---|---|
 | band_bank | code 0 | tt | 75.7 | 97.6 |
 | band_bank | code 7 | tt | 105.8 | 14.9 |
-| varactor_pair | vtune 0.2 V | tt | 87.5 | 32.8 |
-| varactor_pair | vtune 0.6 V | tt | 97.6 | 16.0 |
-| varactor_pair | vtune 1.0 V | tt | 103.7 | 24.7 |
+| varactor_pair | vtune 0.2 V | tt | 90.3 | 37.6 |
+| varactor_pair | vtune 0.6 V | tt | 100.3 | 17.2 |
+| varactor_pair | vtune 1.0 V | tt | 106.4 | 27.1 |
 | vco_buffer |  | tt | 7.9 | 5.9 |
 | band_bank | code 0 | ss_hot | 80.2 | 81.0 |
 | band_bank | code 7 | ss_hot | 112.7 | 10.5 |
-| varactor_pair | vtune 0.2 V | ss_hot | 87.6 | 31.4 |
-| varactor_pair | vtune 0.6 V | ss_hot | 96.7 | 15.9 |
-| varactor_pair | vtune 1.0 V | ss_hot | 103.0 | 23.2 |
+| varactor_pair | vtune 0.2 V | ss_hot | 90.4 | 34.7 |
+| varactor_pair | vtune 0.6 V | ss_hot | 99.5 | 17.0 |
+| varactor_pair | vtune 1.0 V | ss_hot | 105.8 | 24.9 |
 | vco_buffer |  | ss_hot | 9.6 | 4.4 |
 | rails | 57.2 um | all | 30.0 | |
 
@@ -31,7 +31,7 @@ capacitance and conductance taken from the fundamental of its current.
 | tt | 0.05 | 81.0 | -35.42 | 1.11 | 5.56 |
 | tt | 0.20 | 67.0 | -27.66 | 1.17 | 5.58 |
 | tt | 0.40 | 51.0 | -17.80 | 1.39 | 5.62 |
-| tt | 0.60 | 49.9 | -11.98 | 2.01 | 5.67 |
+| tt | 0.60 | 49.9 | -11.98 | 2.02 | 5.67 |
 | tt | 0.80 | 56.9 | -5.00 | 5.50 | 5.71 |
 | ss_hot | 0.05 | 82.6 | -19.82 | 2.02 | 4.84 |
 | ss_hot | 0.20 | 75.2 | -16.84 | 2.16 | 4.86 |
@@ -41,7 +41,7 @@ capacitance and conductance taken from the fundamental of its current.
 
 ## Tank
 
-The line gives 22.0 pH at 77 GHz and the rails 34.0 pH from its end to the
+The line gives 21.4 pH at 77 GHz and the rails 34.0 pH from its end to the
 farthest tap, both differential. Each block's capacitance sits at its own tap along the rails,
 so the resonance comes from that chain, and Leq is the differential inductance that would
 resonate the total capacitance there. The line and the rails hold as much energy as the
@@ -52,25 +52,25 @@ small-signal capacitance and conductance.
 
 | Corner | Case | Total C a side (fF) | Pair (fF) | Swing (V) | Q_rest | Q_pair, small signal | Start-up margin | Resonance (GHz) | Leq (pH) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | smallest | 253.9 | 52.8 | 0.68 | 14.9 | 1.11 | 3.87 | 73.28 | 37.2 |
-| tt | largest | 297.7 | 50.3 | 0.53 | 11.3 | 1.11 | 2.52 | 68.34 | 36.4 |
-| ss_hot | smallest | 270.6 | 63.3 | 0.45 | 14.2 | 2.02 | 2.00 | 71.02 | 37.1 |
-| ss_hot | largest | 330.0 | 74.7 | 0.21 | 9.9 | 2.02 | 1.20 | 64.89 | 36.5 |
+| tt | smallest | 256.8 | 52.8 | 0.68 | 15.2 | 1.11 | 3.90 | 73.35 | 36.7 |
+| tt | largest | 300.4 | 50.3 | 0.53 | 11.4 | 1.11 | 2.53 | 68.50 | 35.9 |
+| ss_hot | smallest | 273.5 | 63.2 | 0.45 | 14.3 | 2.02 | 2.01 | 71.11 | 36.6 |
+| ss_hot | largest | 332.7 | 74.6 | 0.21 | 10.0 | 2.02 | 1.20 | 65.08 | 36.0 |
 
 ## Share conditions
 
-1. Range. The tank tunes over a ratio of 1.150 at tt (the square of its frequency ratio). With the range 5.55 % lower at ss_hot and 3.69 % higher at ff_cold (spread run), 77 to 82 GHz with 0.5 GHz at each end needs 1.402: not met. The small-signal tank of this run resonates only 3.1 % lower at ss_hot than at tt.
-2. Overlap. The varactor covers 3.75 band steps in all and 1.41 on its weaker half at tt (3.33 and 1.36 at ss_hot), against 3 and 1.5: not met.
-3. Start-up. At code 7, 1.0 V and ss_hot the pair's small-signal conductance is 1.20 times the rest of the tank's loss (Q_pair 2.02, Q_rest 9.9), against 1.25: not met.
+1. Range. The tank tunes over a ratio of 1.146 at tt (the square of its frequency ratio). With the range 5.51 % lower at ss_hot and 3.64 % higher at ff_cold (spread run), 77 to 82 GHz with 0.5 GHz at each end needs 1.399: not met. The small-signal tank of this run resonates only 3.0 % lower at ss_hot than at tt.
+2. Overlap. The varactor covers 3.73 band steps in all and 1.41 on its weaker half at tt (3.31 and 1.35 at ss_hot), against 3 and 1.5: not met.
+3. Start-up. At code 7, 1.0 V and ss_hot the pair's small-signal conductance is 1.20 times the rest of the tank's loss (Q_pair 2.02, Q_rest 10.0), against 1.25: not met.
 4. Sum. The shares of the smallest capacitance that the range, the overlap and start-up ask for,
 with the bank's ratio of 1.40 (code 7 over code 0) and the varactor's 1.18 (1.0 V over 0.2 V), both at tt:
 
 | Case | R | Pair | Bank off | Varactor | Buffer, rails, wiring | Sum |
 |---|---|---|---|---|---|---|
-| measured spread | 1.402 | 0.26 | 0.71 | 0.65 | 0.15 | 1.76, does not close |
-| spread within 3 % | 1.311 | 0.26 | 0.55 | 0.51 | 0.15 | 1.46, does not close |
-| measured spread, bank ratio 2.2 | 1.402 | 0.26 | 0.23 | 0.65 | 0.15 | 1.29, does not close |
-| measured spread, bank ratio 2.2, varactor ratio 1.45 | 1.402 | 0.26 | 0.23 | 0.27 | 0.15 | 0.91, closes |
-| spread within 3 %, bank ratio 2.2 | 1.311 | 0.26 | 0.18 | 0.51 | 0.15 | 1.09, does not close |
+| measured spread | 1.399 | 0.25 | 0.70 | 0.67 | 0.15 | 1.78, does not close |
+| spread within 3 % | 1.311 | 0.25 | 0.55 | 0.53 | 0.15 | 1.47, does not close |
+| measured spread, bank ratio 2.2 | 1.399 | 0.25 | 0.23 | 0.67 | 0.15 | 1.31, does not close |
+| measured spread, bank ratio 2.2, varactor ratio 1.45 | 1.399 | 0.25 | 0.23 | 0.27 | 0.15 | 0.90, closes |
+| spread within 3 %, bank ratio 2.2 | 1.311 | 0.25 | 0.18 | 0.53 | 0.15 | 1.11, does not close |
 
 Only one case closes the sum: measured spread, bank ratio 2.2, varactor ratio 1.45.

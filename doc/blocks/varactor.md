@@ -8,18 +8,18 @@ whether 20 ps of the pair at 77 GHz run in ngspice at that corner.
 
 | Variant | Corner | C at 0.2 V (fF) | at 0.6 V | at 1.0 V | Ratio | Weaker half (fF) | Q min | Frequency with vtune | Transient |
 |---|---|---|---|---|---|---|---|---|---|
-| pmos inversion, RF form (chosen) | tt | 52.9 | 63.8 | 70.0 | 1.325 | 6.21 | 7.3 | falls | runs |
-| pmos inversion, RF form (chosen) | ss_hot | 51.8 | 61.8 | 68.2 | 1.316 | 6.41 | 7.4 | falls | runs |
-| pmos inversion, RF form (chosen) | ss_cold | 52.7 | 56.6 | 69.6 | 1.320 | 3.91 | 7.0 | falls | runs |
-| pmos inversion, RF form (chosen) | ff_cold | 54.0 | 66.8 | 71.8 | 1.328 | 4.98 | 7.4 | falls | runs |
-| pmos inversion, quasi-static | tt | 36.8 | 49.3 | 54.3 | 1.474 | 4.93 | 26.7 | falls | runs |
-| pmos inversion, quasi-static | ss_hot | 36.2 | 47.6 | 52.8 | 1.458 | 5.14 | 23.5 | falls | runs |
-| pmos inversion, quasi-static | ss_cold | 36.6 | 42.0 | 53.9 | 1.473 | 5.42 | 24.8 | falls | runs |
-| pmos inversion, quasi-static | ff_cold | 37.7 | 51.8 | 55.8 | 1.480 | 3.93 | 28.6 | falls | runs |
-| svaricap, Nx=4 | tt | 60.6 | 51.8 | 43.4 | 1.396 | 8.39 | 6.3 | rises | runs |
-| svaricap, Nx=4 | ss_hot | 59.1 | 51.6 | 44.0 | 1.344 | 7.56 | 6.6 | rises | fails: TRAN:  Timestep too small; initial timepoint: trouble with xvar.xclampp:npn13g2_nx_vbic-instance q.xvar.xclamp |
-| svaricap, Nx=4 | ss_cold | 60.8 | 51.8 | 43.5 | 1.397 | 8.26 | 6.3 | rises | runs |
-| svaricap, Nx=4 | ff_cold | 62.0 | 51.9 | 42.9 | 1.447 | 9.07 | 6.2 | rises | runs |
+| pmos inversion, RF form (chosen) | tt | 55.5 | 66.3 | 72.5 | 1.308 | 6.17 | 7.9 | falls | runs |
+| pmos inversion, RF form (chosen) | ss_hot | 54.4 | 64.3 | 70.7 | 1.299 | 6.37 | 7.9 | falls | runs |
+| pmos inversion, RF form (chosen) | ss_cold | 55.3 | 59.2 | 72.1 | 1.303 | 3.89 | 7.5 | falls | runs |
+| pmos inversion, RF form (chosen) | ff_cold | 56.6 | 69.3 | 74.3 | 1.311 | 4.95 | 8.1 | falls | runs |
+| pmos inversion, quasi-static | tt | 39.6 | 52.0 | 56.9 | 1.438 | 4.90 | 45.2 | falls | runs |
+| pmos inversion, quasi-static | ss_hot | 39.0 | 50.3 | 55.5 | 1.423 | 5.11 | 35.8 | falls | runs |
+| pmos inversion, quasi-static | ss_cold | 39.4 | 44.8 | 56.6 | 1.437 | 5.38 | 38.8 | falls | runs |
+| pmos inversion, quasi-static | ff_cold | 40.4 | 54.5 | 58.4 | 1.445 | 3.90 | 53.4 | falls | runs |
+| svaricap, Nx=4 | tt | 63.0 | 54.3 | 45.9 | 1.372 | 8.34 | 6.8 | rises | runs |
+| svaricap, Nx=4 | ss_hot | 61.6 | 54.1 | 46.5 | 1.324 | 7.52 | 7.1 | rises | fails: TRAN:  Timestep too small; initial timepoint: trouble with xvar.xclampp:npn13g2_nx_vbic-instance q.xvar.xclamp |
+| svaricap, Nx=4 | ss_cold | 63.3 | 54.3 | 46.1 | 1.373 | 8.21 | 6.7 | rises | runs |
+| svaricap, Nx=4 | ff_cold | 64.4 | 54.4 | 45.4 | 1.419 | 9.00 | 6.7 | rises | runs |
 | first cut, RF form | tt | 7.5 | 8.2 | 8.9 | 1.182 | 0.67 | 3.3 | falls | runs |
 | first cut, RF form | ss_hot | 7.5 | 8.1 | 8.7 | 1.157 | 0.59 | 3.4 | falls | runs |
 | first cut, RF form | ss_cold | 7.5 | 8.2 | 8.9 | 1.182 | 0.68 | 3.4 | falls | runs |
