@@ -18,7 +18,7 @@ This revision does not meet its main figure. The extracted core tunes from 64.0 
 | iref | input | 200 uA reference current |
 | outp, outn | output | buffered outputs, each into 50 ohm |
 
-The band search has ports clk, rst_n, start, cmp, cmp_valid, band[2:0] and done. After start it applies code 4 and waits for cmp_valid to be seen low and then high after that code, through a two-flop synchronizer. It keeps the bit when cmp is high (the frequency at 0.6 V is above 79.5 GHz), then tries bits 1 and 0 the same way, and raises done. Reset gives band 0 and done low. The tester must hold cmp_valid low for at least one clock after a code change and high for at least two, with cmp steady while cmp_valid is high.
+The band search has ports clk, rst_n, start, cmp, cmp_valid, band[2:0] and done. After start it applies code 4 and waits for cmp_valid to be seen low and then high after that code, through a two-flop synchronizer. It keeps the bit when cmp is high (the frequency at 0.6 V is above 79.5 GHz), then tries bits 1 and 0 the same way, and raises done. Reset gives band 0 and done low. The tester must hold cmp_valid low for at least one clock after a code change and high for at least two, with cmp steady while cmp_valid is high. Start counts as a code change, so after start the tester must drop cmp_valid for at least one clock and then raise it, even when the code is already 4.
 
 ## Modes
 
