@@ -56,37 +56,38 @@ The specification names an accumulation-mode sg13_lv varactor. No kit device is 
 
 ## Results
 
-Two sets of figures are given. The extracted ones of the baobab_tank rows come from a clean-clone CI run of 2026-12-23 on commit 6c72502 (`.ci/run`, spec stage 4639 s on 8 cores), with the rebuilt buffer, and those of the four block rows from `signoff run` of each block's configuration of 2026-12-22 on the same blocks. The pair, bank, varactor and tail DAC are simulated from their extracted layouts and the buffer, line and rails as schematic. signoff's own table marks these rows "on the schematic", because the buffer, line and rails have no layout, while the run's netlists folder holds the extracted netlists of the four drawn blocks. The schematic ones come from `signoff sim` runs of the same benches with every block as schematic (no mismatch, each corner's own supplies, 2026-12-22), with the first buffer and a bank that still had 1 um plate clamps. They are a comparison, not sign-off figures. search and model_agreement are the model's, from the same CI run.
+Two sets of figures are given. The extracted ones, of the baobab_tank rows and of the four block rows, come from a clean-clone CI run of 2026-12-25 on commit c369adb (`.ci/run`, spec stage of baobab_tank 4088 s on 8 cores). The pair, bank, varactor and tail DAC are simulated from their extracted layouts and the buffer, line and rails as schematic. signoff's own table marks these rows "on the schematic", because the buffer, line and rails have no layout, while the run's netlists folder holds the extracted netlists of the four drawn blocks. The schematic ones come from `signoff sim` runs of the same benches with every block as schematic (no mismatch, each corner's own supplies, 2026-12-22), with the first buffer and a bank that still had 1 um plate clamps. They are a comparison, not sign-off figures. search and model_agreement are the model's, from the same CI run.
 
 | Row | Limit | Extracted | Schematic | Status |
 |---|---|---|---|---|
-| coverage_typical | at least 0 MHz | -8290 MHz (tt) | +2214 MHz (tt) | missed |
-| coverage | at least 0 MHz | -11016 MHz (ss_hot) | -2775 MHz (ss_hot), -625 MHz (ff_cold), +920 MHz (ss_cold) | missed |
-| coverage_supplies | at least 0 MHz | -11016 MHz (ss_hot, vdd, vctl and vbuf low) | -2775 MHz (ss_hot at its own supplies) | missed |
-| coverage_mismatch | at least 0 MHz | -10967 MHz (ss_hot, sample 1) | not run | missed |
-| overlap | at least 0 MHz | +378 MHz (ss_hot) | +349 MHz (ss_hot) | met |
-| overlap_mismatch | at least 0 MHz | +712 MHz (tt, sample 4) | not run | met |
+| coverage_typical | at least 0 MHz | -8246.6 MHz (tt) | +2214 MHz (tt) | missed |
+| coverage | at least 0 MHz | -10922.6 MHz (ss_hot) | -2775 MHz (ss_hot), -625 MHz (ff_cold), +920 MHz (ss_cold) | missed |
+| coverage_supplies | at least 0 MHz | -10922.6 MHz (ss_hot, vdd, vctl and vbuf low) | -2775 MHz (ss_hot at its own supplies) | missed |
+| coverage_mismatch | at least 0 MHz | -11040.1 MHz (ss_hot, sample 4) | not run | missed |
+| overlap | at least 0 MHz | +361.8 MHz (ss_cold) | +349 MHz (ss_hot) | met |
+| overlap_mismatch | at least 0 MHz | +714.1 MHz (tt, sample 1) | not run | met |
 | output_power | at least -12 dBm | -12.96 dBm (ss_hot) | -16.65 dBm (ss_hot), -8.48 dBm (tt) | missed |
 | output_power_supplies | at least -12 dBm | -12.96 dBm (ss_hot, vdd, vctl and vbuf low) | -16.65 dBm (ss_hot at its own supplies) | missed |
-| startup | at most 1.5 ns | 1.098 ns (ss_hot, band 7) | 1.375 ns (ss_hot, band 7) | met |
-| power_total | at most 45 mW | 26.47 mW (tt, tail code 3) | 41.8 mW (tt, tail code 3, first buffer) | met |
-| power_core | at most 14 mW | 12.45 mW (tt, tail code 3) | 12.2 mW (tt, tail code 3) | met |
-| oxide | at most 1.32 V | 1.279 V (ff_cold) | 1.220 V (tt) | met |
+| startup | at most 1.5 ns | 0.990 ns (ss_hot, band 7) | not run with the held reference | met |
+| startup_tune_ends (own row) | at most 1.5 ns | 1.176 ns (ss_cold, band 7, 1.0 V) | not run | met |
+| power_total | at most 45 mW | 26.27 mW (tt, tail code 3) | 41.8 mW (tt, tail code 3, first buffer) | met |
+| power_core | at most 14 mW | 12.37 mW (tt, tail code 3) | 12.2 mW (tt, tail code 3) | met |
+| oxide | at most 1.32 V | 1.311 V (ff_cold) | 1.220 V (tt) | met |
 | ladder_match | at most 2 % | 0.0011 % (ladder) | | met |
 | line_q | 19.6 to 20.4 | 20.000 (ladder) | | met |
-| pair_startup (vco_pair) | at most 1.5 ns | 1.236 ns (ss_hot) | | met |
+| pair_startup (vco_pair) | at most 1.5 ns | 1.347 ns (ss_hot) | | met |
 | bank_oxide (band_bank) | at most 1.32 V | 1.281 V (ff_cold) | | met |
-| varactor_oxide (varactor_pair) | at most 1.32 V | 1.175 V (ff_cold) | | met |
-| tail_power (tail_dac) | at most 14 mW | 11.77 mW (tt) | | met |
-| model_agreement | at most 1.5 % | 1.771 % (ff_cold), 0.159 % at best | | missed at ff_cold |
-| search | at least 0 MHz | -8725.7 MHz (ss_hot), -5355.5 MHz at best, model | | missed |
+| varactor_oxide (varactor_pair) | at most 1.32 V | 1.238 V (ff_cold) | | met |
+| tail_power (tail_dac) | at most 14 mW | 11.79 mW (tt) | | met |
+| model_agreement | at most 1.5 % | 1.729 % (ff_cold), 0.145 % at best | | missed at ff_cold |
+| search | at least 0 MHz | -8627.7 MHz (ss_hot), -5279.1 MHz at best, model | | missed |
 | logic_bench | at most 0 | 0 failures of 394 checks at each corner's model | | met |
 | logic_reset | at most 0 | 0 | | met |
 | logic_route | at most 0 | 0 | | met |
 | logic_slack_slow | at least 0 ns | 0.4654 ns | | met |
 | logic_slack_fast | at least 0 ns | 0.1933 ns | | met |
-| phase_noise (stretch) | at most -95 dBc/Hz | -104.93 dBc/Hz (tt, Leeson estimate from .noise) | | met |
-| fom (stretch) | at most -170 dBc/Hz | -171.82 dBc/Hz (tt, estimate from .noise) | | met |
+| phase_noise (stretch) | at most -95 dBc/Hz | -105.08 dBc/Hz (tt, Leeson estimate from .noise) | | met |
+| fom (stretch) | at most -170 dBc/Hz | -171.95 dBc/Hz (tt, estimate from .noise) | | met |
 
 On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (67.7 to 73.4 GHz at tt), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. A line shortened to 13.5 pH centres the extracted range at tt (76.78 to 83.23 GHz in an edges run), but at those frequencies band 7 no longer starts at ss_hot, so the line stays near its first length, at 21.4 pH since the varactor's start-up sinks (below). The buffer was rebuilt with Nx=2 followers at 3.6 mA a side and a small, fast mirror (doc/blocks/buffer.md, doc/notes/buffer-sink-current.md). In its block run its bias settles within 0.3 ns of the ramp at every corner but ss_cold (351 ps), and it loads the tank with 7.87 fF a side at tt against 11 fF before. In the core it comes on more slowly, within 2 % of its current 0.8 ns after the ramp, because the tail DAC's iref node is itself slow (doc/notes/bias-settling-in-the-core.md, on the pending list), so startup and stress run with the buffer coming on during start-up and power_total, averaged from 0.9 to 1.2 ns, takes the buffer within about 2 % of its settled current. With the first buffer the same rows read -12258 MHz (coverage), -15.16 dBm (output_power) and 1.221 ns (startup, buffer not yet biased). Start-up is judged against the same deck held at its operating point. The supply ramp lifts the varactor gates through their coupling caps until the npn13G2 clamps hold them one Vbe up, and through their bias resistors alone they would take several ns to come back, with the swing 10 to 16 % high meanwhile at ss_hot. Two sg13_lv_nmos sinks, pulsed from the ramp of vcc by an inverter on vctl, pull the gates and vbias down within about 1 ns of the ramp (doc/notes/varactor-gates-after-the-ramp.md). They add about 3 fF to each gate, which a shorter line (21.4 pH, was 22 pH) and larger gate resistors (6 kohm, were 2 kohm) make up for in frequency and swing. The core with the base-coupled pair that the plan asks for was built and drawn but did not start in band 7 at ss_hot on this tank, so the pair keeps its tied bases (doc/notes/coupled-pair-start-up.md). The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
 
@@ -111,7 +112,7 @@ make bands    # builds the ladders and the layouts, and prints the band table at
 make test     # pytest, then signoff run, whole, on each configuration in signoff/
 ```
 
-`make bands` runs the tuning bench at tt alone, without mismatch samples, and prints its table and signoff's rows whether they are met or not. It fails only when a run gives no figures. On 2026-12-23, with KLU then in the tuning deck, it took 16.6 min on one core after the build (extracted core, coverage_typical -8289.6 MHz, overlap 728.3 MHz and output power -6.60 dBm at tt). Without KLU its 24 points at about 50 s each make about 20 min, which has not been timed. `make signoff` runs every configuration in turn and fails at the end if any of them failed, so one failing configuration does not hide the verdicts of the others.
+`make bands` runs the tuning bench at tt alone, without mismatch samples, and prints its table and signoff's rows whether they are met or not. It fails only when a run gives no figures. On 2026-12-23, on the core before the varactor's start-up sinks and with KLU then in the tuning deck, it took 16.6 min on one core after the build (extracted core, coverage_typical -8289.6 MHz, overlap 728.3 MHz and output power -6.60 dBm at tt). Without KLU its 24 points at about 50 s each make about 20 min, which has not been timed. `make signoff` runs every configuration in turn and fails at the end if any of them failed, so one failing configuration does not hide the verdicts of the others.
 
 `.ci/run` installs make and patch through apt, then runs `make test`. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is where this revision stands.
 
@@ -164,7 +165,7 @@ Time a point on the extracted core, from single `signoff sim` and ngspice runs o
 | startup | about 90 s with KLU for the ramped and held runs together (ss_hot) | 1 |
 | stress | 34 s with KLU (tt) | 4 |
 
-The CI run of the last landing took 5793 s of wall time, over the 30 min that CI aims at. `.ci/run` prints its own wall time as its last line. Most of it was the 16 tuning runs on the extracted core with gear, whose finger-by-finger RF devices cost about 2.5 times the schematic's time. The four block configurations take 1 to 3 min each.
+The clean-clone CI run of 2026-12-25 (commit c369adb) took 5683 s of wall time, over the 30 min that CI aims at. `.ci/run` prints its own wall time as its last line. Of that, baobab_tank's spec stage, which runs every bench of its rows, took 4088 s and its planted faults 1327 s. On the extracted core the finger-by-finger RF devices cost the tuning runs about 2.5 times the schematic's time. The four block configurations take 1 to 3 min each.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 baobab-tank is a 77 GHz LC VCO hard macro for the LO of an automotive radar on IHP SG13G2. An npn13G2 cross-coupled pair drives a tank made of a shorted slow-wave coplanar stripline, a pair of sg13_lv_pmos varactors in inversion, and a 3-bit bank of cap_cmim units. A 2-bit tail DAC sets the pair's current from a 200 uA reference, and an emitter-follower buffer drives 50 ohm a side. The band code is chosen once by a band search in sg13g2_stdcell, which compares the frequency at 0.6 V tune with 79.5 GHz, and is then held for the fuses.
 
-This revision does not meet its main figure. The extracted core tunes from 64.0 to 75.5 GHz over the corners, below the 77 to 82 GHz that the specification asks for, because the drawn blocks add about 70 fF a side of fixed capacitance to the tank. Every row that is not met is listed below and in signoff/pending.
+This revision does not meet its main figure. The extracted core tunes from 65.4 to 75.4 GHz over the corners and supplies (clean-clone CI run of 2026-12-25), below the 77 to 82 GHz that the specification asks for, because the drawn blocks add about 70 fF a side of fixed capacitance to the tank. Every row that is not met is listed below and in signoff/pending.
 
 ## Ports
 
@@ -10,7 +10,7 @@ This revision does not meet its main figure. The extracted core tunes from 64.0 
 |---|---|---|
 | vcc | supply | core supply and the tank line's centre tap, 1.8 V |
 | vccbuf | supply | buffer supply, 1.8 V |
-| vctl | supply | control rail for the band and tail switch drivers, 1.2 V |
+| vctl | supply | control rail for the band and tail switch drivers and the varactor's start-up pulse, 1.2 V |
 | gnd | supply | ground |
 | vtune | input | tune voltage, 0.2 to 1.0 V; the frequency falls as vtune rises |
 | band2, band1, band0 | input | band code on vctl levels; code 0 is the highest band |
@@ -46,14 +46,14 @@ The range edges and the output power are also run with vcc, vctl and vccbuf each
 
 Each figure names the run that made it and whether it comes from the extracted layout (the pair, bank, varactor and tail DAC drawn and extracted, the buffer, line and rails as schematic), the schematic or the model.
 
-Band ranges over 0.2 to 1.0 V tune at tail code 2, extracted, from the tuning runs of the clean-clone CI run of 2026-12-23 (commit 6c72502, rebuilt buffer):
+Band ranges over 0.2 to 1.0 V tune at tail code 2, extracted, from the tuning runs of the clean-clone CI run of 2026-12-25 (commit c369adb):
 
 | Corner | Band 0 | Band 7 | Coverage margin | Overlap margin | Weakest output power |
 |---|---|---|---|---|---|
-| tt | 71.17 to 73.71 GHz | 68.59 to 71.08 GHz | -8290 MHz | +729 MHz | -6.60 dBm |
-| ss_hot | 68.33 to 70.98 GHz | 65.24 to 67.54 GHz | -11016 MHz | +378 MHz | -12.96 dBm |
-| ss_cold | 70.39 to 72.83 GHz | 67.34 to 69.83 GHz | -9175 MHz | +384 MHz | -7.25 dBm |
-| ff_cold | 72.81 to 75.36 GHz | 70.73 to 73.17 GHz | -6636 MHz | +813 MHz | -4.21 dBm |
+| tt | 71.29 to 73.75 GHz | 68.77 to 71.21 GHz | -8246.6 MHz | +730.4 MHz | -6.52 dBm |
+| ss_hot | 68.46 to 71.08 GHz | 65.42 to 67.70 GHz | -10922.6 MHz | +380.9 MHz | -12.96 dBm |
+| ss_cold | 70.51 to 72.88 GHz | 67.52 to 69.98 GHz | -9117.0 MHz | +361.8 MHz | -7.22 dBm |
+| ff_cold | 72.94 to 75.37 GHz | 70.88 to 73.25 GHz | -6629.5 MHz | +811.2 MHz | -4.12 dBm |
 
 On the schematic the bands run from 74.65 to 84.21 GHz at tt (coverage margin +2214 MHz), and the corners move that range by -5.9 % (ss_hot) to +3.1 % (ff_cold).
 
@@ -65,15 +65,16 @@ Other rows, from the same CI run (extracted):
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| startup | at most 1.5 ns | 1.098 ns (ss_hot, band 7), every band and corner | met |
-| power_total | at most 45 mW | 26.47 mW (tt, tail code 3) | met |
-| power_core | at most 14 mW | 12.45 mW (tt, tail code 3) | met |
-| oxide | at most 1.32 V | 1.279 V (ff_cold) | met |
+| startup | at most 1.5 ns | 0.990 ns (ss_hot, band 7), every band and corner at 0.6 V tune | met |
+| startup_tune_ends (own row) | at most 1.5 ns | 1.176 ns (ss_cold, band 7, 1.0 V), bands 0 and 7 at 0.2 and 1.0 V | met |
+| power_total | at most 45 mW | 26.27 mW (tt, tail code 3) | met |
+| power_core | at most 14 mW | 12.37 mW (tt, tail code 3) | met |
+| oxide | at most 1.32 V | 1.311 V (ff_cold) | met |
 | output_power | at least -12 dBm | -12.96 dBm (ss_hot) | missed |
 | output_power_supplies | at least -12 dBm | -12.96 dBm (ss_hot, vdd, vctl and vbuf low) | missed |
-| coverage_supplies | at least 0 MHz | -11016 MHz (ss_hot, vdd, vctl and vbuf low) | missed |
-| coverage_mismatch | at least 0 MHz | -10967 MHz (ss_hot, sample 1) | missed |
-| overlap_mismatch | at least 0 MHz | +712 MHz (tt, sample 4) | met |
+| coverage_supplies | at least 0 MHz | -10922.6 MHz (ss_hot, vdd, vctl and vbuf low) | missed |
+| coverage_mismatch | at least 0 MHz | -11040.1 MHz (ss_hot, sample 4) | missed |
+| overlap_mismatch | at least 0 MHz | +714.1 MHz (tt, sample 1) | met |
 
 The buffer has Nx=2 followers at 3.6 mA a side. In its block run it settles within 0.3 ns of the ramp at every corner but ss_cold, where it takes 351 ps (doc/blocks/buffer.md, schematic), but in the core it is within 2 % of its current only 0.8 ns after the ramp, because the tail DAC's iref node is slow (doc/notes/bias-settling-in-the-core.md). The plots on this page come from the same CI run (its tuning runs at tt, ss_hot and ff_cold, its start-up run at ss_hot in band 7 and its model runs), drawn by `python3 blocks/datasheet_plots.py` from that run's folders.
 
@@ -91,14 +92,14 @@ Pushing at tt, extracted, from the edges runs of the sign-off run of 2026-12-22 
 
 model/vco_model.sv is a real-number model of the core at one corner. It sees the tank from the pair's tap: the shorted line behind the bank's rail on one side, the varactor and the buffer behind theirs on the other. The frequency is where the tank's susceptance cancels the pair's, and the swing is where the pair's large-signal conductance cancels the tank's. Its tables come from the model bench's own block runs at that corner: AC sweeps of the line, each rail, the bank at every code, the varactor at nine tunes and the buffer, and sine-driven runs of the pair at every tail code and of the varactor, at nine swings.
 
-Model against eight transients of the core at 0.6 V tune (model bench of the clean-clone CI run of 2026-12-23, commit 6c72502, extracted):
+Model against eight transients of the core at 0.6 V tune (model bench of the clean-clone CI run of 2026-12-25, commit c369adb, extracted):
 
 | Corner | Worst error | Band | search_margin_mhz (model) |
 |---|---|---|---|
-| tt | 1.194 % | 0 | -6716.9 |
-| ss_hot | 0.159 % | 7 | -8725.7 |
-| ss_cold | 1.185 % | 0 | -7584.9 |
-| ff_cold | 1.771 % | 1 | -5355.5 |
+| tt | 1.188 % | 0 | -6624.9 |
+| ss_hot | 0.145 % | 7 | -8627.7 |
+| ss_cold | 1.163 % | 0 | -7480.7 |
+| ff_cold | 1.729 % | 0 | -5279.1 |
 
 The model's 0.6 V frequency falls with the band code at every corner. At ff_cold it misses the 1.5 % of the specification, after three recorded attempts (doc/notes/model-agreement-at-ff-cold.md). The search on the model ends on band 0 at every corner, and 79.5 GHz lies outside that band, because the extracted range lies below it. With the band2 and band0 lines swapped at the bank (the planted fault, run by hand at tt on the first buffer's core, 2026-12-23), the model's frequency rises at codes 2, 4 and 6 and search_margin_mhz moves from -6893.9 to -7233.5 MHz.
 
@@ -118,12 +119,12 @@ The flow is the kit's stock OpenROAD flow at 50 MHz, timed by OpenSTA with one c
 
 ## Noise
 
-Both figures are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (clean-clone CI run of 2026-12-23, tt, band 3 at 0.6 V, extracted) gives a loaded Q of 8.28 from the extracted tank, a noise factor of 10.4 with the pair taken at its balanced operating point, and adds the FM of the noise on vtune and on the varactor gates through the tuning gain.
+Both figures are estimates from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (clean-clone CI run of 2026-12-25, tt, band 3 at 0.6 V, extracted) gives a loaded Q of 8.39 from the extracted tank, a noise factor of 10.4 with the pair taken at its balanced operating point, and adds the FM of the noise on vtune and on the varactor gates through the tuning gain.
 
 | Row | Limit | Estimate |
 |---|---|---|
-| phase_noise (stretch) | at most -95 dBc/Hz | -104.93 dBc/Hz at 10 MHz |
-| fom (stretch) | at most -170 dBc/Hz | -171.82 dBc/Hz with 10.39 mW of core power |
+| phase_noise (stretch) | at most -95 dBc/Hz | -105.08 dBc/Hz at 10 MHz |
+| fom (stretch) | at most -170 dBc/Hz | -171.95 dBc/Hz with 10.49 mW of core power |
 
 ## Temperature window
 
@@ -137,10 +138,10 @@ The specification names an accumulation-mode sg13_lv varactor. In the kit's RF f
 
 | Row | Figure | Reason |
 |---|---|---|
-| coverage_typical, coverage, coverage_supplies, coverage_mismatch | -8290 to -11016 MHz | the extracted range lies below 77 GHz |
+| coverage_typical, coverage, coverage_supplies, coverage_mismatch | -8246.6 to -11040.1 MHz | the extracted range lies below 77 GHz |
 | output_power, output_power_supplies | -12.96 dBm at ss_hot | the tank's swing at ss_hot |
-| model_agreement | 1.771 % at ff_cold | the pair in the running oscillator |
-| search | -5355.5 to -8725.7 MHz | 79.5 GHz lies outside the extracted range |
+| model_agreement | 1.729 % at ff_cold | the pair in the running oscillator |
+| search | -5279.1 to -8627.7 MHz | 79.5 GHz lies outside the extracted range |
 
 The whole circuit with the band search acting on the transistors through d_cosim (benches/whole_circuit.sp, `signoff sim`, 2026-12-23) closes the loop on the schematic at tt, where the search picks band 2 with 79.5 GHz 1382.1 MHz inside its range. On the extracted core at tt it ends on band 0, 6141 MHz short. ngspice has stopped at d_cosim events in several runs, so that bench is not yet a sign-off row.
 

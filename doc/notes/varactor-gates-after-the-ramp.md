@@ -21,4 +21,4 @@ Each gate has an sg13_lv_nmos sink of 4 um at 0.2 um in the RF form. An inverter
 
 The sinks pull vbias down with the gates, and with the tail DAC's 10 um mirror, whose gate sat only 0.53 V under vcc at ff_cold, the mirror's gate to drain then reached 1.34 V in the stress run. The mirror is now 4 um, which puts its gate 0.8 to 1.0 V under vcc and moves vbias by 1 mV at code 2. The worst oxide voltage at ff_cold is now the sink's own gate to drain while the tank swings during the pulse, 1.311 V against the 1.32 V limit (stress bench, extracted).
 
-The start-up bench now judges the ramped run against the held run, and a second row runs bands 0 and 7 at 0.2 and 1.0 V. With the fix the startup row reads 0.99 ns at worst (ss_hot, band 7) and startup_tune_ends 1.23 ns (ss_cold, band 7 at 1.0 V), in `signoff sim` runs of the bench at each corner on the extracted core. The held run kicks with 5 mA, half the tuning deck's pulse, because the full pulse stopped gear with a vanishing time step at the pair in 2 of 8 held runs at tt. The held amplitude at ss_hot in band 7 is the same within 0.1 % for kicks of 2, 5 and 10 mA and holds to 3 ns. The pair's own bench, whose tail is a bare mirror from iref, is less steady: there the held amplitude at ss_hot is 154.8 mV with 5 mA and 165.5 mV with 10 mA.
+The start-up bench now judges the ramped run against the held run, and a second row runs bands 0 and 7 at 0.2 and 1.0 V. With the fix the startup row reads 0.990 ns at worst (ss_hot, band 7) and startup_tune_ends 1.176 ns (ss_cold, band 7 at 1.0 V), in the clean-clone CI run of 2026-12-25 on the extracted core. The held run kicks with 5 mA, half the tuning deck's pulse, because the full pulse stopped gear with a vanishing time step at the pair in 2 of 8 held runs at tt. The held amplitude at ss_hot in band 7 is the same within 0.1 % for kicks of 2, 5 and 10 mA and holds to 3 ns. The pair's own bench, whose tail is a bare mirror from iref, is less steady: there the held amplitude at ss_hot is 154.8 mV with 5 mA and 165.5 mV with 10 mA.
