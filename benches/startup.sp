@@ -46,8 +46,8 @@ xkick xvco.tp xvco.tn startup_kick
 
 * kick for the held run only
 * Half the tuning deck's 10 mA, because the full pulse stopped gear at the pair
-* with a vanishing time step in 2 of 8 held runs at tt. The held amplitude is
-* the same within 0.1 % for 3 and 5 mA.
+* with a vanishing time step in 2 of 8 held runs at tt. At ss_hot in band 7
+* the held amplitude is the same within 0.01 % for 2, 3, 5 and 10 mA.
 ikickheld xvco.tp xvco.tn PULSE(0 {held*5m} 1p 0.5p 0.5p 1.5p 1)
 
 .options reltol=1e-3 method=gear klu

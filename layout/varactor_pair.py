@@ -119,10 +119,9 @@ class Pen(pen.Pen):
     def place(self, child, x, y, mirror=False, rotation=0):
         """Child with its origin at (x, y), or its mirror image about x = 0."""
         if mirror:
-            trans = pya.Trans(pya.Trans.M90, -um(x), um(y))
+            self.cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(pya.Trans.M90, -um(x), um(y))))
         else:
-            trans = pya.Trans(rotation, False, um(x), um(y))
-        self.cell.insert(pya.CellInstArray(child.cell_index(), trans))
+            super().place(child, x, y, rotation)
 
 
 # one varactor cell

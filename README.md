@@ -165,7 +165,7 @@ Time a point on the extracted core, from single `signoff sim` and ngspice runs o
 | startup | about 90 s with KLU for the ramped and held runs together (ss_hot) | 1 |
 | stress | 34 s with KLU (tt) | 4 |
 
-The clean-clone CI run of 2026-12-25 (commit c369adb) took 5683 s of wall time, over the 30 min that CI aims at. `.ci/run` prints its own wall time as its last line. Of that, baobab_tank's spec stage, which runs every bench of its rows, took 4088 s and its planted faults 1327 s. On the extracted core the finger-by-finger RF devices cost the tuning runs about 2.5 times the schematic's time. The four block configurations take 1 to 3 min each.
+The clean-clone CI run of 2026-12-25 (commit c369adb) took 5683 s of wall time, over the 30 min that CI aims at. `.ci/run` prints its own wall time as its last line. Of that, baobab_tank's spec stage, which runs every bench of its rows, took 4088 s and its planted faults 1327 s. On the extracted core the finger-by-finger RF devices cost the tuning runs about 2.5 times the schematic's time. The longest single run of the spec stage in the clean-clone CI run of 2026-12-25 on commit 8dc7ef0 was the tuning run at ff_cold, 909 s of wall time with other runs sharing the machine, against the 30 minutes that signoff allows a run. The four block configurations take 1 to 3 min each.
 
 ## Layout of the repository
 
