@@ -89,7 +89,7 @@ Two sets of figures are given. The extracted ones, of the baobab_tank rows and o
 | phase_noise (stretch) | at most -95 dBc/Hz | -105.08 dBc/Hz (tt, Leeson estimate from .noise) | | met |
 | fom (stretch) | at most -170 dBc/Hz | -171.95 dBc/Hz (tt, estimate from .noise) | | met |
 
-On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (67.7 to 73.4 GHz at tt), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. A line shortened to 13.5 pH centres the extracted range at tt (76.78 to 83.23 GHz in an edges run), but at those frequencies band 7 no longer starts at ss_hot, so the line stays near its first length, at 21.4 pH since the varactor's start-up sinks (below). The buffer was rebuilt with Nx=2 followers at 3.6 mA a side and a small, fast mirror (doc/blocks/buffer.md, doc/notes/buffer-sink-current.md). In its block run its bias settles within 0.3 ns of the ramp at every corner but ss_cold (351 ps), and it loads the tank with 7.87 fF a side at tt against 11 fF before. In the core it comes on more slowly, within 2 % of its current 0.8 ns after the ramp, because the tail DAC's iref node is itself slow (doc/notes/bias-settling-in-the-core.md, on the pending list), so startup and stress run with the buffer coming on during start-up and power_total, averaged from 0.9 to 1.2 ns, takes the buffer within about 2 % of its settled current. With the first buffer the same rows read -12258 MHz (coverage), -15.16 dBm (output_power) and 1.221 ns (startup, buffer not yet biased). Start-up is judged against the same deck held at its operating point. The supply ramp lifts the varactor gates through their coupling caps until the npn13G2 clamps hold them one Vbe up, and through their bias resistors alone they would take several ns to come back, with the swing 10 to 16 % high meanwhile at ss_hot. Two sg13_lv_nmos sinks, pulsed from the ramp of vcc by an inverter on vctl, pull the gates and vbias down within about 1 ns of the ramp (doc/notes/varactor-gates-after-the-ramp.md). They add about 3 fF to each gate, which a shorter line (21.4 pH, was 22 pH) and larger gate resistors (6 kohm, were 2 kohm) make up for in frequency and swing. The core with the base-coupled pair that the plan asks for was built and drawn but did not start in band 7 at ss_hot on this tank, so the pair keeps its tied bases (doc/notes/coupled-pair-start-up.md). The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
+On the schematic the bands run from 74.65 GHz (band 7 at 1.0 V) to 84.21 GHz (band 0 at 0.2 V) at tt, a span of 9.6 GHz, and the corners move the range by -5.9 % (ss_hot) to +3.1 % (ff_cold), so coverage fails at both ends. The extracted core runs about 12 % lower still (68.8 to 73.8 GHz at tt in the clean-clone CI run of 2026-12-25), because the layouts add about 70 fF a side of fixed capacitance: the bank's rails and switch strips about 21 fF, the varactor's cells and gate wiring about 43 fF behind its coupling caps, and the pair's wiring about 9 fF. The attempts and what is left to try are in doc/notes/coverage-in-the-rf-form.md. A line shortened to 13.5 pH centres the extracted range at tt (76.78 to 83.23 GHz in an edges run), but at those frequencies band 7 no longer starts at ss_hot, so the line stays near its first length, at 21.4 pH since the varactor's start-up sinks (below). The buffer was rebuilt with Nx=2 followers at 3.6 mA a side and a small, fast mirror (doc/blocks/buffer.md, doc/notes/buffer-sink-current.md). In its block run its bias settles within 0.3 ns of the ramp at every corner but ss_cold (351 ps), and it loads the tank with 7.87 fF a side at tt against 11 fF before. In the core it comes on more slowly, within 2 % of its current 0.8 ns after the ramp, because the tail DAC's iref node is itself slow (doc/notes/bias-settling-in-the-core.md, on the pending list), so startup and stress run with the buffer coming on during start-up and power_total, averaged from 0.9 to 1.2 ns, takes the buffer within about 2 % of its settled current. With the first buffer the same rows read -12258 MHz (coverage), -15.16 dBm (output_power) and 1.221 ns (startup, buffer not yet biased). Start-up is judged against the same deck held at its operating point. The supply ramp lifts the varactor gates through their coupling caps until the npn13G2 clamps hold them one Vbe up, and through their bias resistors alone they would take several ns to come back, with the swing 10 to 16 % high meanwhile at ss_hot. Two sg13_lv_nmos sinks, pulsed from the ramp of vcc by an inverter on vctl, pull the gates and vbias down within about 1 ns of the ramp (doc/notes/varactor-gates-after-the-ramp.md). They add about 3 fF to each gate, which a shorter line (21.4 pH, was 22 pH) and larger gate resistors (6 kohm, were 2 kohm) make up for in frequency and swing. The core with the base-coupled pair that the plan asks for was built and drawn but did not start in band 7 at ss_hot on this tank, so the pair keeps its tied bases (doc/notes/coupled-pair-start-up.md). The planted faults are caught: `tail_reference_width` (a reference resistor drawn at a quarter of its width) raises the core power past 14 mW, and `pair_contact` (a missing via in the pair's layout) fails LVS of vco_pair.
 
 Pushing at tt, extracted, from the edges runs of the sign-off run of 2026-12-22, when the buffer's sinks were still fed by a resistor from vccbuf (each supply from one end of its 5 % to the other, the others at both ends):
 
